@@ -1,0 +1,36 @@
+* line: outputs at 1.62 V and at 1.98 V, after a PWD release at 1.62 V and a supply step
+.include cells/sitter_bias.spice
+
+.param vlow=1.62 vhigh=1.98 trel=5u tstep=165u
+.csparam v_low={vlow}
+.csparam v_high={vhigh}
+.csparam t_low_end={tstep}
+.csparam t_high_end={tstep+160u}
+
+vsup sup 0 pwl(0 {vlow} {tstep} {vlow} {tstep+10u} {vhigh})
+rsup sup vdd 10
+vpwd pwdsrc 0 pwl(0 {vlow} {trel} {vlow} {trel+10n} 0)
+rpwd pwdsrc pwd 1k
+
+xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
+
+ehalf half 0 sup 0 0.5
+vms0 half isrc0 0
+vms1 half isrc1 0
+vmk0 half isnk0 0
+vmk1 half isnk1 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vms0#branch vms1#branch vmk0#branch vmk1#branch
+tran 100n 325u 0 500n
+let isrc0 = -i(vms0)
+let isrc1 = -i(vms1)
+let isnk0 = i(vmk0)
+let isnk1 = i(vmk1)
+wrdata line.txt isrc0 isrc1 isnk0 isnk1
+print t_low_end t_high_end v_low v_high > line.event
+.endc
+.end

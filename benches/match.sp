@@ -1,0 +1,31 @@
+* match: one mismatch sample, settled by a transient after a PWD release
+.include cells/sitter_bias.spice
+
+.param trel=5u
+
+vsup sup 0 {vdd}
+rsup sup vdd 10
+vpwd pwdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+10n} 0)
+rpwd pwdsrc pwd 1k
+
+xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
+
+ehalf half 0 sup 0 0.5
+vms0 half isrc0 0
+vms1 half isrc1 0
+vmk0 half isnk0 0
+vmk1 half isnk1 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vms0#branch vms1#branch vmk0#branch vmk1#branch
+tran 100n 165u 0 500n
+let isrc0 = -i(vms0)
+let isrc1 = -i(vms1)
+let isnk0 = i(vmk0)
+let isnk1 = i(vmk1)
+wrdata match.txt isrc0 isrc1 isnk0 isnk1
+.endc
+.end

@@ -1,0 +1,38 @@
+* ramp_fast: VDD from 0 in 10 us with PWD low, from zero initial conditions
+.include cells/sitter_bias.spice
+
+.param tstart=2u tramp=10u
+.csparam t_event={tstart + tramp*min(1.62, vdd)/vdd}
+.csparam t_ramp_end={tstart + tramp}
+
+* supply ramp and PWD driver held low
+vsup sup 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+rsup sup vdd 10
+vpwd pwdsrc 0 0
+rpwd pwdsrc pwd 1k
+
+xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
+
+* outputs held at VDD/2 of the ramping source
+ehalf half 0 sup 0 0.5
+vms0 half isrc0 0
+vms1 half isrc1 0
+vmk0 half isnk0 0
+vmk1 half isnk1 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vms0#branch vms1#branch vmk0#branch vmk1#branch xdut.xpath.pbias_f xdut.nbias
+tran 50n 175u 0 200n uic
+let isrc0 = -i(vms0)
+let isrc1 = -i(vms1)
+let isnk0 = i(vmk0)
+let isnk1 = i(vmk1)
+let pbias_f = v(xdut.xpath.pbias_f)
+let nbias = v(xdut.nbias)
+wrdata ramp.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias
+print t_event t_ramp_end > ramp.event
+.endc
+.end

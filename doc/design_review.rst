@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan of sitter_bias was reviewed before any design work. Each finding below comes with a
+failing case, and the plan was changed for all of them. Findings 13 and 14 were met later, during
+the first cut, and they changed the architecture, so they are kept here with the same weight. The
+last column names the bench, row or test of this project that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A ``pfet_01v8`` diode needs 1.29 V at ss, -40 C. At 1.62 V the VCASP generator is left about
+       0.1 V, the PMOS cascodes collapse and line regulation fails at ss_cold.
+     - The loop mirror, every PMOS cascode and the VCASP diode are ``pfet_01v8_lvt``.
+     - ``line_regulation`` and ``iout_corners`` at ss_cold
+   * - 2
+     - high
+     - The kick pulls only PCORE. The VCASP diode is fed from the dead loop, so VCASP stays near VDD,
+       the PMOS cascodes stay off and the loop does not start.
+     - Two kick devices pull PCORE and VCASP down together.
+     - ``startup_pwd``, ``startup_ramp_fast`` and ``startup_ramp_slow`` at every corner, and their
+       30-sample rows
+   * - 3
+     - high
+     - On the 1 ms ramp at ff, -40 C the outputs settle before VDD reaches 1.62 V, so the last instant
+       outside 1% lies before the event and the figure is negative. The final value was read before
+       the ramp had ended.
+     - The settling time is never below zero. The final value is the mean of the last 10 us of a run
+       that lasts 150 us past the event and past the ramp's end.
+     - unit tests of the settling measurement (settled waveform, short run, ramp end);
+       ``startup_ramp_slow``
+   * - 4
+     - high
+     - A model that moves the output current along a bare exponential reaches 1% after 4.6 time
+       constants, where the transistors need 7 to 8, and its start-up is 30 to 45% short.
+     - The model moves PBIAS_F as a voltage and maps it to current through the output devices'
+       characteristic.
+     - ``model_startup`` (open: the model is not built yet)
+   * - 5
+     - high
+     - A keeper rated at ff, -40 C carries 13 to 18 nA at ff, 125 C once the loop runs, and a
+       full-size threshold device leaks 3.5 nA there.
+     - The keeper is judged at both ff corners and must stay under 4 nA running. The threshold
+       device is a tenth of the loop's NMOS diode. Finding 14 moved the keeper's gate.
+     - ``startup_current`` at every corner, ``keeper_ctrl``
+   * - 6
+     - medium
+     - On a slow PWD fall the CTRL reset still conducts after PWDB has risen and drains the charge of
+       the coupling edge, and the keeper needs 100 us or more to raise CTRL.
+     - A chain of three inverters. The reset takes PWDD from the second stage and the coupling
+       capacitor PWDBD from the third, so the reset lets go first.
+     - ``startup_pwd`` with a 10 ns and a 1 us fall, both judged
+   * - 7
+     - medium
+     - ``noise``, ``line`` and ``match`` read whatever operating point ngspice found, and a dead one
+       passes all three.
+     - Every bench prints its output currents, and its own figure is not measured when any output
+       lies outside 0.5 to 2 uA.
+     - unit tests of the guard; the ``noise``, ``line_regulation`` and ``match_*`` rows
+   * - 8
+     - medium
+     - Start-up was shown at nominal only, without the mismatch run.
+     - Three rows run the start-up benches over 30 samples at tt, and every sample must hold.
+     - ``startup_pwd_mismatch``, ``startup_ramp_fast_mismatch``, ``startup_ramp_slow_mismatch``
+   * - 9
+     - medium
+     - The start-up budget assumed a 0.6 V filter step and a 6.3 us time constant. The step is a full
+       VSG, and the largest time constant is near 7.3 us at ss, 125 C.
+     - Budget redone. The replica runs at 2 uA so that the filter does not slew, and the start-up
+       benches print the loop's delay and the filter's settling apart.
+     - start-up rows at ss_cold and ss_hot; ``loop_delay_us`` and ``filter_settle_us``
+   * - 10
+     - medium
+     - With the pair's body on VSS the resistor sees UT ln K, and the planned 80 kOhm gives 0.57 to
+       0.67 uA at tt.
+     - The resistor is set from the model's equation and trimmed at tt.
+     - ``iout_typical``
+   * - 11
+     - medium
+     - Without the start-up, leakage of the loop's NMOS stack pulls PCORE down at ff, 125 C and the
+       loop starts by itself.
+     - No device is added only to hold the dead state. The stuck bench reports the self-start, and
+       the row stays unmet at 125 C with its analysis.
+     - ``stuck_without_startup`` (unmet at ff_hot and ss_hot, listed as open)
+   * - 12
+     - low
+     - A second configuration of kind analog cannot include the limits of kind models, so its lock
+       check fails without a locked file of its own.
+     - The drawn macro's configuration gets its own locked limits when the layout work starts.
+     - the lock check of that configuration (not built yet)
+   * - 13
+     - high
+     - The PBIAS replica's NMOS sink was not cascoded. In weak inversion its output conductance moves
+       the replica current by 4% from 1.62 to 1.98 V at tt, about 12 %/V against the 3 %/V of the
+       specification, and still 6 %/V at L = 8 um.
+     - The replica sink is cascoded from VCASN. VCASN was raised to about 0.83 V so that the K side
+       keeps 0.22 V of drain voltage and the replica cascode keeps 0.15 V at ss_cold, 1.62 V.
+     - ``line_regulation`` at every corner
+   * - 14
+     - high
+     - NBIAS could float high with the loop dead. M1 sat below an NMOS cascode on VCASN, which is
+       off while the loop is dead, and the keeper's gates on NBIAS (about 8.5 pF of channel that
+       follows VDD) pulled NBIAS up with the supply. The threshold device then held CTRL low, the
+       macro stayed dead after the 1 ms ramp at ss_cold, and the dead state was a DC solution.
+     - M1 is a plain diode, as in the plan's headroom table, so NBIAS is held down whenever no current
+       flows. The keeper's gates go to VCASN, which is also a diode node. VCASN sits about 0.3 V above
+       NBIAS, so the keeper carries less running current than with its gates on NBIAS.
+     - ``startup_ramp_slow`` and ``noise`` at ss_cold; ``startup_current`` at the ff corners;
+       ``keeper_ctrl``

@@ -1,0 +1,73 @@
+# sitter_bias
+
+sitter_bias is a 1 uA bias generator macro for a sensor-interface chip on SKY130, built from 1.8 V
+devices. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
+the loop on a PWD release or a VDD ramp, and then turns itself off from NBIAS through a threshold
+device, so that it leaves only a few nanoamps and no noise once the reference runs. An RC filter on
+PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the output noise, and two cascoded sources and two
+cascoded sinks deliver 1 uA each.
+
+```
+        VDD ───────────┬────────────────┬──────────────────────┬─────────────────┐
+                       │                │                      │                 │
+ PWD ──► bias_core ────┼── PBIAS ──► bias_filter ── PBIAS_F ──►│ bias_outputs ───┼──► ISRC0, ISRC1
+         beta mult.    │            500 kOhm, 10 pF to VDD     │ 2 sources,      ├──► ISNK0, ISNK1
+         PWD chain     │                                       │ sink reference, │
+         replica       │  PCORE VCASP NBIAS VCASN PWDD PWDBD   │ 2 sinks         │
+           ▲  │        │                                       │                 │
+           │  ▼        │                                       │                 │
+         bias_startup: kick on PCORE and VCASP, threshold device on NBIAS,       │
+                       coupling capacitor from PWDBD, keeper                     │
+        VSS ─────────────────────────────────────────────────────────────────────┘
+```
+
+## Results
+
+All figures below are on the schematic netlists with estimated wire loads, because no block is
+drawn yet. They come from the sign-off's own table of the run `signoff run signoff/sitter_bias.toml`
+on the circuits of commit RESULTS_COMMIT (verdict SIGNOFF OPEN). Each worst value is over the five
+corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and 125 C) unless the row names
+fewer.
+
+RESULTS_TABLE
+
+Open items, with their reasons, are listed in `signoff/pending`. The row without the start-up is
+missed only at 125 C, where leakage starts the loop by itself (doc/notes/stuck-self-start.rst).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| PWD | input | power-down, high turns the macro off; 1.8 V logic, no pull resistor |
+| ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V |
+| ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V |
+
+## Running it
+
+On a fresh machine, from the top of the checkout:
+
+```
+make setup signoff    # the main job: every bench at every corner, judged against the limits
+make setup check      # the tests: the unit tests of the measurements, then the sign-off
+```
+
+`.ci/run` installs the Debian packages the flow calls and then runs `make setup check`. The
+machine provides ngspice 45, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`.
+
+`signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
+the benches in `benches/` at each corner and over the mismatch samples, and holds every figure to
+the locked limits in `signoff/sitter_bias.limits.toml`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written subcircuit for each block, and `sitter_bias.spice`, which wires them |
+| `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `tests/` | unit tests of the measurements, their input cases, and the planted faults |
+| `doc/` | the design review table and the notes on design failures |
