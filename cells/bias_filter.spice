@@ -3,7 +3,7 @@
 .subckt bias_filter VDD VSS PBIAS PBIAS_F
 
 * 20 segments of 24.9 kOhm, a dummy at each end
-xr1 PBIAS f1 VSS sky130_fd_pr__res_high_po w=0.35 l=24
+xr1 PBIAS f1 VSS sky130_fd_pr__res_high_po w=0.35 l=24 $ narrowest body, 1 kOhm/um
 xr2 f1 f2 VSS sky130_fd_pr__res_high_po w=0.35 l=24
 xr3 f2 f3 VSS sky130_fd_pr__res_high_po w=0.35 l=24
 xr4 f3 f4 VSS sky130_fd_pr__res_high_po w=0.35 l=24
@@ -27,7 +27,7 @@ xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
 xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24
 
 * 8 x 1.25 pF to VDD; top plate on PBIAS_F, bottom plate on the quiet supply
-xc1 PBIAS_F VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc1 PBIAS_F VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 2 fF/um2
 xc2 PBIAS_F VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc3 PBIAS_F VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc4 PBIAS_F VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
