@@ -110,7 +110,7 @@ last column names the bench, row or test of this project that covers the case.
        off while the loop is dead, and the keeper's gates on NBIAS (about 8.5 pF of channel that
        follows VDD) pulled NBIAS up with the supply. The threshold device then held CTRL low, the
        macro stayed dead after the 1 ms ramp at ss_cold, and the dead state was a DC solution.
-     - M1 is a plain diode, as in the plan's headroom table, so NBIAS is held down whenever no current
+     - M1 is a plain diode, as the loop's headroom budget assumes, so NBIAS is held down whenever no current
        flows. The keeper's gates go to VCASN, which is also a diode node. VCASN sits about 0.3 V above
        NBIAS, so the keeper carries less running current than with its gates on NBIAS.
      - ``startup_ramp_slow`` and ``noise`` at ss_cold; ``startup_current`` at the ff corners;

@@ -12,7 +12,7 @@ off and nothing held NBIAS down. The keeper's 100 gates were on NBIAS, and their
 (about 8.5 pF) follow VDD during the ramp, so NBIAS rose with the supply. The threshold device saw a
 high NBIAS and held CTRL low, the kick never fired, and this dead state was a DC solution.
 
-M1 is now a plain diode, as the plan's headroom table has it, so NBIAS is pulled down whenever no
+M1 is now a plain diode, as the loop's headroom budget assumes, so NBIAS is pulled down whenever no
 current flows and a high NBIAS does mean loop current. The keeper's gates were moved to VCASN,
 which is a diode node as well. A ramp that couples into VCASN only turns the cascodes on early. In
 the next sign-off run the 1 ms ramp settled before the 1.62 V crossing at every corner, the noise

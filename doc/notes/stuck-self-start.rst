@@ -4,8 +4,8 @@ Self-start without the start-up at 125 C
 The stuck bench ramps VDD in 10 us from zero initial conditions with bias_startup left out, and
 reports the largest output current within 100 us of the 1.62 V crossing. At tt, ff_cold and
 ss_cold the macro stays dead (0.04% of 1 uA at worst). At ff_hot the outputs pass 1% of 1 uA 24 us
-after the crossing and reach 141%, and at ss_hot they pass it 73 us after the crossing. These
-figures come from the whole sign-off run on the schematic.
+after the crossing and reach 146%, and at ss_hot they pass it 73 us after the crossing. These
+figures come from the whole sign-off run on the schematic netlists of commit 2158639.
 
 Only the two corners at 125 C start by themselves. There the subthreshold leakage of the K-side
 NMOS devices (eight units of w = 10 um, l = 4 um, and their cascode) pulls PCORE down faster than

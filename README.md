@@ -25,14 +25,35 @@ cascoded sinks deliver 1 uA each.
 
 All figures below are on the schematic netlists with estimated wire loads, because no block is
 drawn yet. They come from the sign-off's own table of the run `signoff run signoff/sitter_bias.toml`
-on the circuits of commit RESULTS_COMMIT (verdict SIGNOFF OPEN). Each worst value is over the five
+on the circuits of commit 2158639 (verdict SIGNOFF OPEN). Each worst value is over the five
 corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and 125 C) unless the row names
 fewer.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Output current, each output, typical | at least 0.95, at most 1.05 | 0.9951 | uA | tt | met on the schematic |
+| Output current, each output, every corner | at least 0.5, at most 2 | 0.71565 | uA | ss_cold | met on the schematic |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 53.778 | us | ss_cold | met on the schematic |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 49.229 | us | ss_cold | met on the schematic |
+| Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met on the schematic |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 43.341 | us | tt sample 6 | met on the schematic |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 38.698 | us | tt sample 17 | met on the schematic |
+| Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met on the schematic |
+| Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 146.3 | % | ff_hot | missed on the schematic |
+| Start-up circuit current once settled | at most 10 | 2.0867 | nA | ff_hot | met on the schematic |
+| Output current noise at 100 kHz, each output | at most 2 | 1.2891 | pA/rtHz | ff_hot | met on the schematic |
+| Output change from 1.62 to 1.98 V, each output | at most 3 | 1.4028 | %/V | ss_cold | met on the schematic |
+| Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.502 | % | ss_cold, sigma of 30 samples | met on the schematic |
+| Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.8528 | % | ss_cold, sigma of 30 samples | met on the schematic |
+| Supply current with PWD low | at most 12 | 9.201 | uA | tt | met on the schematic |
+| Model start-up time against the transistors' after the PWD release | at most 20 | - | % | - | not measured |
+| Supply current with PWD high | at most 20 | 9.0388 | nA | ff_hot | met on the schematic (stretch) |
+| Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1449 | uA | ff_hot temp=27 | met on the schematic (stretch) |
+| CTRL held up by the keeper with NBIAS and VCASN at VSS, in % of VDD | at least 90 | 99.686 | % | ff_cold | met on the schematic |
 
 Open items, with their reasons, are listed in `signoff/pending`. The row without the start-up is
-missed only at 125 C, where leakage starts the loop by itself (doc/notes/stuck-self-start.rst).
+missed only at 125 C, where leakage starts the loop by itself, as the note Self-start without the
+start-up at 125 C explains.
 
 ## Pins
 
