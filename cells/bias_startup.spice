@@ -35,7 +35,7 @@ xcc CTRL PWDBD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against about 30 fF
 * Its gates go to VCASN, not NBIAS: about 8.5 pF of channel follows VDD on a ramp and would
 * lift NBIAS, which the threshold device reads as a running loop.
 xkc kt PWDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ switch only
-xkr1 kt k1 VCASN VDD bias_keeper_row $ 2 to 3.5 nA dead, under 2.2 nA running at ff
+xkr1 kt k1 VCASN VDD bias_keeper_row $ a few nA with VCASN low, 2.1 nA at most once the loop runs (ff_hot)
 xkr2 k1 k2 VCASN VDD bias_keeper_row
 xkr3 k2 k3 VCASN VDD bias_keeper_row
 xkr4 k3 k4 VCASN VDD bias_keeper_row

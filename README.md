@@ -74,8 +74,10 @@ make setup signoff    # the main job: every bench at every corner, judged agains
 make setup check      # the tests: the unit tests of the measurements, then the sign-off
 ```
 
-`.ci/run` installs the Debian packages the flow calls and then runs `make setup check`. The
-machine provides ngspice 45, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`.
+`.ci/run` installs the Debian packages the flow calls, prints the open items and then runs
+`make setup check`. The machine provides ngspice 45, the SKY130 PDK under `$PDK_ROOT` and the
+sign-off command `signoff`. A whole CI run on a clean clone took 1 min 40 s on 8 cores (10.5 CPU
+minutes, so about 6 minutes on 2 cores), measured on commit e295bb7.
 
 `signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
 the benches in `benches/` at each corner and over the mismatch samples, and holds every figure to
