@@ -10,11 +10,7 @@ rpwd pwdsrc pwd 1k
 
 xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
 
-ehalf half 0 sup 0 0.5
-vms0 half isrc0 0
-vms1 half isrc1 0
-vmk0 half isnk0 0
-vmk1 half isnk1 0
+.include benches/outputs_held.spice
 
 .control
 set num_threads=1

@@ -15,11 +15,7 @@ xstart vdd_start vss_start pwdd pwdbd pcore vcasp nbias vcasn bias_startup
 vmsd vdd vdd_start 0
 vmss vss_start 0 0
 
-ehalf half 0 sup 0 0.5
-vms0 half isrc0 0
-vms1 half isrc1 0
-vmk0 half isnk0 0
-vmk1 half isnk1 0
+.include benches/outputs_held.spice
 
 .control
 set num_threads=1
