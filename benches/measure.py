@@ -17,6 +17,7 @@ STUCK_SPAN = 100e-6
 SETTLE_FRACTION = 0.01
 FILTER_TOLERANCE = 1e-3
 LOOP_FRACTION = 0.9
+RISE_FRACTION = 0.5
 NOISE_FREQUENCY = 100e3
 UNIT_CURRENT = 1e-6
 
@@ -178,6 +179,12 @@ def settling_instant(xs, ys, target, tolerance):
     return x0 + (edge - y0) * (x1 - x0) / (y1 - y0)
 
 
+def reverse_peak(xs, columns, event):
+    """Largest current against the outputs' own direction from the event on, 0 when none."""
+    first = bisect.bisect_left(xs, event)
+    return max([0.0] + [-y for ys in columns for y in ys[first:]])
+
+
 def settle_time(xs, ys, target, tolerance, event):
     instant = settling_instant(xs, ys, target, tolerance)
     if instant is None:
@@ -255,7 +262,9 @@ def measure_startup(folder, case):
     worst = max(settle_time(wave.scale, wave.columns[name], currents[name],
                             SETTLE_FRACTION * abs(currents[name]), event) for name in OUTPUTS)
     working = live(currents, f"the final window of {wave.path}")
-    lines = [("t_settle_us", worst * 1e6 if working else math.nan)] + iout_lines(currents)
+    reverse = reverse_peak(wave.scale, [wave.columns[name] for name in OUTPUTS], event)
+    lines = [("t_settle_us", worst * 1e6 if working else math.nan), ("reverse_ua", reverse * 1e6)]
+    lines += iout_lines(currents)
 
     if "pbias_f" in wave.columns:
         values = wave.columns["pbias_f"]
@@ -271,7 +280,22 @@ def measure_startup(folder, case):
             lines.append(("loop_delay_us", math.nan))
         else:
             lines.append(("loop_delay_us", (instant - event) * 1e6))
+    if "ctrl" in wave.columns:
+        lines.append(("ctrl_peak_v", ctrl_peak(wave, currents)))
     return lines
+
+
+def ctrl_peak(wave, currents):
+    """Highest CTRL from the start of the run until the first output reaches half its final value."""
+    rises = [reach_instant(wave.scale, wave.columns[name], RISE_FRACTION * currents[name], wave.scale[0])
+             for name in OUTPUTS]
+    rises = [instant for instant in rises if instant is not None]
+    if not rises:
+        raise MeasureError(f"{wave.path}: no output reaches half its final value, CTRL peak undefined")
+    end = min(rises)
+    last = bisect.bisect_right(wave.scale, end)
+    values = wave.columns["ctrl"]
+    return max(values[:last] + [interpolate(wave.scale, values, end)])
 
 
 def measure_stuck(folder, case):

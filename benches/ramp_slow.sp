@@ -19,7 +19,7 @@ xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vms0#branch vms1#branch vmk0#branch vmk1#branch xdut.xpath.pbias_f xdut.nbias
+save vms0#branch vms1#branch vmk0#branch vmk1#branch xdut.xpath.pbias_f xdut.nbias xdut.xstart.ctrl
 tran 200n 1.165m 0 500n uic
 let isrc0 = -i(vms0)
 let isrc1 = -i(vms1)
@@ -27,7 +27,8 @@ let isnk0 = i(vmk0)
 let isnk1 = i(vmk1)
 let pbias_f = v(xdut.xpath.pbias_f)
 let nbias = v(xdut.nbias)
-wrdata ramp.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias
+let ctrl = v(xdut.xstart.ctrl)
+wrdata ramp.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias ctrl
 print t_event t_ramp_end > ramp.event
 .endc
 .end

@@ -9,7 +9,7 @@ vpwd pwdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+10n} 0)
 rpwd pwdsrc pwd 1k
 
 xpath vdd 0 pwd pwdd pwdbd pcore vcasp nbias vcasn isrc0 isrc1 isnk0 isnk1 sitter_bias_path
-xstart vdd_start vss_start pwdd pwdbd pcore vcasp nbias vcasn bias_startup
+xstart vdd_start vss_start pwdd pwdbd pcore vcasp nbias bias_startup
 
 * start-up ammeters
 vmsd vdd vdd_start 0

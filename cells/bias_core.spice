@@ -31,19 +31,19 @@ xm2g n2 NBIAS nr VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=
 xm2h n2 NBIAS nr VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * core resistor, about 70 kOhm in unit segments, trimmed for 1 uA at tt
-xr1 nr r1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xr8 r7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.7
-xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.7 $ end dummy
-xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.7 $ end dummy
+xr1 nr r1 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xr8 r7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.9
+xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.9 $ end dummy
+xrd2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.9 $ end dummy
 
 * cascode bias branches, about 0.5 uA each
-xmvp1 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ VSG near 0.9 V, a cascode VSG plus 0.35 V
+xmvp1 VCASP VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ l = 8 balances the loop cascodes (124 mV at ff hot) against xmp1 (207 mV at ss cold)
 xmvp2 VCASP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ half of xm1
 xmvn1 VCASN PCORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half of xmp1
 xmvn2 VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ VCASN near 0.83 V, room for the replica cascode at ss cold
@@ -52,8 +52,10 @@ xmvn2 VCASN VCASN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=15 as=0.29 ad=0.29 ps=2.
 xmrc PBIAS VCASN nrep VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ cascode, since PBIAS follows VDD; wide for headroom
 xmr1 nrep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ two units of xm1
 xmr2 nrep NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmrp1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=7.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ two units of the output source device
-xmrp2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=7.5 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xmrp1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ four units of the output array's unit, since w = 3 and w = 6 fall in different model bins
+xmrp2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmrp3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmrp4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * power-down clamps
 xsp1 PCORE PWDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, only leakage while running

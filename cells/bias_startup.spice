@@ -14,7 +14,7 @@ xk9 n9 G n8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=
 xk10 BOT G n9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends bias_keeper_row
 
-.subckt bias_startup VDD VSS PWDD PWDBD PCORE VCASP NBIAS VCASN
+.subckt bias_startup VDD VSS PWDD PWDBD PCORE VCASP NBIAS
 
 * threshold device, a tenth of the loop's NMOS diode
 xmt CTRL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.1 uA once the loop runs, pA of leakage when dead
@@ -25,25 +25,33 @@ xmr CTRL PWDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.5
 * kick on PCORE and VCASP, enabled by PWDBD
 xmk1 PCORE CTRL nk1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tens of uA with CTRL high, the loop starts in under 1 us
 xme1 nk1 PWDBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ wider than needed, so the kick is set by xmk1
-xmk2 VCASP CTRL nk2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmk2 VCASP CTRL nk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak on purpose, see below
 xme2 nk2 PWDBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* coupling from the PWD release and fast VDD ramps; top plate on CTRL
-xcc CTRL PWDBD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against about 30 fF on CTRL, so CTRL follows PWDBD
+* A fast VCASP kick turns the output cascodes on within nanoseconds, and their channel charge
+* then flows back out of the source pins (7.8 uA at ff hot with w = 2, l = 1). The weak kick
+* spreads it over a few hundred nanoseconds, which costs nothing in start-up time.
 
-* keeper, 100 x 20 um long, cut off in power-down
-* Its gates go to VCASN, not NBIAS: about 8.5 pF of channel follows VDD on a ramp and would
-* lift NBIAS, which the threshold device reads as a running loop.
-xkc kt PWDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ switch only
-xkr1 kt k1 VCASN VDD bias_keeper_row $ a few nA with VCASN low, 2.1 nA at most once the loop runs (ff_hot)
-xkr2 k1 k2 VCASN VDD bias_keeper_row
-xkr3 k2 k3 VCASN VDD bias_keeper_row
-xkr4 k3 k4 VCASN VDD bias_keeper_row
-xkr5 k4 k5 VCASN VDD bias_keeper_row
-xkr6 k5 k6 VCASN VDD bias_keeper_row
-xkr7 k6 k7 VCASN VDD bias_keeper_row
-xkr8 k7 k8 VCASN VDD bias_keeper_row
-xkr9 k8 k9 VCASN VDD bias_keeper_row
-xkr10 k9 CTRL VCASN VDD bias_keeper_row
+* coupling from the PWD release and fast VDD ramps; top plate on CTRL
+xcc CTRL PWDBD sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.07 pF, still 60% of the PWDBD edge against CTRL's own 50 fF
+
+* keeper, 140 x 20 um long, gates on VSS
+* A gate on VSS cannot be pulled along a supply ramp, so the keeper is as strong with the loop
+* dead as running. Its speed from a dead loop comes from the small CTRL capacitance, and it is
+* never cut off, so the stack stays charged through power-down.
+xkr1 VDD k1 VSS VDD bias_keeper_row $ 2.4 nA at ss cold; the block takes 7.5 nA at ff cold with the kick leakage
+xkr2 k1 k2 VSS VDD bias_keeper_row
+xkr3 k2 k3 VSS VDD bias_keeper_row
+xkr4 k3 k4 VSS VDD bias_keeper_row
+xkr5 k4 k5 VSS VDD bias_keeper_row
+xkr6 k5 k6 VSS VDD bias_keeper_row
+xkr7 k6 k7 VSS VDD bias_keeper_row
+xkr8 k7 k8 VSS VDD bias_keeper_row
+xkr9 k8 k9 VSS VDD bias_keeper_row
+xkr10 k9 k10 VSS VDD bias_keeper_row
+xkr11 k10 k11 VSS VDD bias_keeper_row
+xkr12 k11 k12 VSS VDD bias_keeper_row
+xkr13 k12 k13 VSS VDD bias_keeper_row
+xkr14 k13 CTRL VSS VDD bias_keeper_row
 
 .ends bias_startup

@@ -3,27 +3,17 @@
 .include bias_startup.spice
 .include bias_filter.spice
 .include bias_outputs.spice
+.include sitter_bias_wires.spice
 
 * bias path without its start-up, with the nets that the start-up reaches
 .subckt sitter_bias_path VDD VSS PWD PWDD PWDBD PCORE VCASP NBIAS VCASN ISRC0 ISRC1 ISNK0 ISNK1
-
 xcore VDD VSS PWD PWDB PWDD PWDBD PCORE PBIAS NBIAS VCASP VCASN bias_core
 xfilt VDD VSS PBIAS PBIAS_F bias_filter
 xout VDD VSS PWDD PBIAS_F VCASP VCASN ISRC0 ISRC1 ISNK0 ISNK1 bias_outputs
-
-* estimated wire loads until the blocks are drawn
-cw1 PCORE VSS 10f
-cw2 NBIAS VSS 15f
-cw3 VCASP VSS 20f
-cw4 VCASN VSS 20f
-cw5 PBIAS VSS 10f
-cw6 PBIAS_F VSS 20f
-cw7 PWDD VSS 15f
-cw8 PWDBD VSS 10f
-
+xwires VSS PCORE NBIAS VCASP VCASN PBIAS PBIAS_F PWDD PWDBD sitter_bias_wires
 .ends sitter_bias_path
 
 .subckt sitter_bias VDD VSS PWD ISRC0 ISRC1 ISNK0 ISNK1
 xpath VDD VSS PWD PWDD PWDBD PCORE VCASP NBIAS VCASN ISRC0 ISRC1 ISNK0 ISNK1 sitter_bias_path
-xstart VDD VSS PWDD PWDBD PCORE VCASP NBIAS VCASN bias_startup
+xstart VDD VSS PWDD PWDBD PCORE VCASP NBIAS bias_startup
 .ends sitter_bias

@@ -3,8 +3,9 @@ Design review
 
 The plan of sitter_bias was reviewed before any design work. Each finding below comes with a
 failing case, and the plan was changed for all of them. Findings 13 and 14 were met later, during
-the first cut, and they changed the architecture, so they are kept here with the same weight. The
-last column names the bench, row or test of this project that covers the case.
+the first cut, and they changed the architecture, so they are kept here with the same weight.
+Findings 15 to 18 come from a review of the first cut, with probes on the schematic. The last
+column names the bench, row or test of this project that covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +49,9 @@ last column names the bench, row or test of this project that covers the case.
      - high
      - A keeper rated at ff, -40 C carries 13 to 18 nA at ff, 125 C once the loop runs, and a
        full-size threshold device leaks 3.5 nA there.
-     - The keeper is judged at both ff corners and must stay under 4 nA running. The threshold
-       device is a tenth of the loop's NMOS diode. Finding 14 moved the keeper's gate.
-     - ``startup_current`` at every corner, ``keeper_ctrl``
+     - The keeper is judged at both ff corners. The threshold device is a tenth of the loop's NMOS
+       diode. Findings 14 and 15 moved the keeper's gate, which is now on VSS.
+     - ``startup_current`` at every corner, ``keeper_start``
    * - 6
      - medium
      - On a slow PWD fall the CTRL reset still conducts after PWDB has risen and drains the charge of
@@ -112,6 +113,38 @@ last column names the bench, row or test of this project that covers the case.
        macro stayed dead after the 1 ms ramp at ss_cold, and the dead state was a DC solution.
      - M1 is a plain diode, as the loop's headroom budget assumes, so NBIAS is held down whenever no current
        flows. The keeper's gates go to VCASN, which is also a diode node. VCASN sits about 0.3 V above
-       NBIAS, so the keeper carries less running current than with its gates on NBIAS.
+       NBIAS, so the keeper carries less running current than with its gates on NBIAS. Finding 15
+       moved the keeper's gates again, to VSS.
      - ``startup_ramp_slow`` and ``noise`` at ss_cold; ``startup_current`` at the ff corners;
-       ``keeper_ctrl``
+       ``keeper_start``
+   * - 15
+     - medium
+     - The keeper's 8.5 pF of gates on VCASN pump VCASN to near VDD on the 1 ms ramp and turn the
+       keeper off. The slow ramp starts through that coupling, not through CTRL, and from a dead
+       loop at a steady supply the keeper alone takes 175 us at ss_cold. The old keeper row forced
+       NBIAS and VCASN from the bench and saw none of it.
+     - Keeper gates on VSS, 140 devices of 0.5/20 um, never cut off. Coupling capacitor 0.07 pF, so
+       CTRL is small. The keeper row is a transient from a dead loop with no net driven by the
+       bench, held to 100 us.
+     - ``keeper_start`` at every corner; ``ramp_slow`` prints ``ctrl_peak_v``; the 10 ms ramp
+       among the crossings
+   * - 16
+     - low
+     - The loop cascode ``xmpc1`` has 90 mV of source-drain voltage at ff_hot.
+     - VCASP raised: the VCASP diode went from l = 10 to l = 8 um, for 124 mV at ff_hot, with
+       ``xmp1`` at 207 mV at ss_cold.
+     - ``loop_cascode_headroom`` and ``loop_mirror_headroom`` (``headroom`` bench) at every corner;
+       ``line_regulation``
+   * - 17
+     - low
+     - At the PWD release the VCASP kick turns the output cascodes on in nanoseconds, and both
+       sources pass -7.8 uA into their pins at ff_hot.
+     - The VCASP kick device is weak (w = 0.5, l = 4 um) and spreads the charge over a few hundred
+       nanoseconds: -0.61 uA on the sources.
+     - ``release_reverse`` (``startup_pwd`` prints ``reverse_ua``) at every corner
+   * - 18
+     - low
+     - The output current at ff, 27 C is 0.44% inside the 15% of the process-spread row.
+     - The ss figure at 27 C left room, so the core resistor was raised by about 2.5%
+       (segments of 7.9 um), which centres ss and ff at 27 C.
+     - ``process_spread`` (stretch), which prints every process corner at 27 C

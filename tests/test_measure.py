@@ -120,7 +120,7 @@ def test_startup_reports_slowest_output(tmp_path, order):
     startup_case(tmp_path, [approach(0.0, tau * US) for tau in order])
     lines = measure.measure_startup(tmp_path, "case")
     assert values(lines, "t_settle_us") == [pytest.approx(16 * math.log(100), rel=0.01)]
-    assert [key for key, _ in lines] == ["t_settle_us"] + ["iout_ua"] * 4
+    assert [key for key, _ in lines] == ["t_settle_us", "reverse_ua"] + ["iout_ua"] * 4
 
 
 def test_run_shorter_than_margin_after_event_fails(tmp_path):
@@ -154,6 +154,51 @@ def test_filter_settling_and_loop_delay(tmp_path):
     assert values(lines, "loop_delay_us") == [pytest.approx(3 * math.log(10), rel=0.01)]
 
 
+def dip(at, depth, width=0.2 * US):
+    return lambda t: -depth * max(0.0, 1 - abs(t - at) / width)
+
+
+@pytest.mark.parametrize("source, sink, expected", [(0.7, 0.3, 0.7), (0.3, 0.7, 0.7)])
+def test_reverse_peak_after_event_only(tmp_path, source, sink, expected):
+    event = 20 * US
+    settled = approach(event + 5 * US, 5 * US)
+
+    def with_dip(depth):
+        before = dip(10 * US, 3 * UA)
+        after = dip(event + 1 * US, depth * UA)
+        return lambda t: settled(t) + before(t) + after(t)
+
+    startup_case(tmp_path, [with_dip(source), settled, settled, with_dip(sink)], event=event)
+    [reverse] = values(measure.measure_startup(tmp_path, "case"), "reverse_ua")
+    assert reverse == pytest.approx(expected, rel=1e-3)
+
+
+def test_no_reverse_current_gives_zero(tmp_path):
+    startup_case(tmp_path, [approach(0.0, 5 * US)] * 4)
+    assert values(measure.measure_startup(tmp_path, "case"), "reverse_ua") == [0.0]
+
+
+@pytest.mark.parametrize("early, late, expected", [(0.9, 1.5, 0.9), (1.5, 0.9, 1.5)])
+def test_ctrl_peak_before_outputs_rise(tmp_path, early, late, expected):
+    def ctrl(t):
+        return early * max(0.0, 1 - abs(t - 10 * US) / (2 * US)) + late * max(0.0, 1 - abs(t - 60 * US) / (2 * US))
+
+    outputs = [approach(40 * US, 2 * US)] * 3 + [approach(30 * US, 2 * US)]
+    startup_case(tmp_path, outputs, event=5 * US, ctrl=ctrl)
+    [peak] = values(measure.measure_startup(tmp_path, "case"), "ctrl_peak_v")
+    assert peak == pytest.approx(early if early == expected else expected, rel=1e-3)
+
+
+def test_ctrl_peak_ends_at_first_output_rise(tmp_path):
+    def ctrl(t):
+        return 2.0 if 32 * US <= t <= 34 * US else 0.1
+
+    outputs = [approach(40 * US, 2 * US)] * 3 + [approach(30 * US, 2 * US)]
+    startup_case(tmp_path, outputs, event=5 * US, ctrl=ctrl)
+    [peak] = values(measure.measure_startup(tmp_path, "case"), "ctrl_peak_v")
+    assert peak == pytest.approx(0.1)
+
+
 # Guard and signs
 
 @pytest.mark.parametrize("current", [0.3 * UA, 2.5 * UA, -1.0 * UA])
@@ -163,7 +208,8 @@ def test_dead_output_prints_nan_and_currents(tmp_path, current):
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[0] == "t_settle_us = nan"
-    assert [float(line.split(" = ")[1]) for line in lines[1:]] == pytest.approx(
+    assert lines[1].startswith("reverse_ua = ")
+    assert [float(line.split(" = ")[1]) for line in lines[2:]] == pytest.approx(
         [1.0, 1.0, 1.0, current / UA], rel=1e-4)
     assert "isnk1" in result.stderr
 
@@ -305,9 +351,9 @@ def test_cli_prints_name_value_lines(tmp_path):
     assert result.returncode == 0
     assert result.stderr == ""
     lines = [line.split(" = ") for line in result.stdout.splitlines()]
-    assert [name for name, _ in lines] == (["t_settle_us"] + ["iout_ua"] * 4) * 2
+    assert [name for name, _ in lines] == (["t_settle_us", "reverse_ua"] + ["iout_ua"] * 4) * 2
     assert float(lines[0][1]) == pytest.approx(10 * math.log(100), rel=0.01)
-    assert float(lines[5][1]) == pytest.approx(5 * math.log(100), rel=0.01)
+    assert float(lines[6][1]) == pytest.approx(5 * math.log(100), rel=0.01)
 
 
 def test_cli_failing_case_prints_no_figure(tmp_path):
