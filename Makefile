@@ -1,17 +1,49 @@
-# sitter_bias: netlists, benches and sign-off
+# sitter_bias: netlists, layout, benches and sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BLOCKS := bias_core bias_startup bias_filter bias_outputs
+LAYOUT_COMMON := layout/common.tcl layout/write_gds.tcl
 
-.PHONY: all setup validate test signoff check clean
+.PHONY: all setup layout wires picture validate test signoff check clean
 
-all: validate
+all: layout wires validate
 
 # Python test runner; the simulators and the PDK come with the machine
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
+# Each block alone, and the macro, which draws the four blocks in one session
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/sitter_bias.gds build/layout/sitter_bias.spice
+
+build/layout/%.gds: layout/%.tcl $(LAYOUT_COMMON)
+	@mkdir -p build/layout
+	BLOCK=$* $(MAGIC) layout/write_gds.tcl > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+
+build/layout/sitter_bias.gds: $(BLOCKS:%=layout/%.tcl)
+
+# LVS reference of the drawn macro: the top netlist without the estimated wires, which the
+# extraction of the drawn wires replaces
+build/layout/sitter_bias.spice: cells/sitter_bias.spice
+	@mkdir -p build/layout
+	sed -e '/sitter_bias_wires/d' -e 's|^\.include |.include ../../cells/|' $< > $@
+
+# Wire loads between the blocks, from the extraction of the drawn macro; the sign-off compares
+# this build with the committed cells/sitter_bias_wires.spice
+wires: build/layout/sitter_bias_wires.spice
+
+build/layout/sitter_bias_wires.spice: layout layout/wire_loads.py
+	$(SIGNOFF) extract signoff/sitter_bias_macro.toml
+	$(SIGNOFF) extract signoff/sitter_bias_blocks.toml
+	$(PYTHON) layout/wire_loads.py build/extracted --source "signoff extract of the drawn macro and blocks" > $@.new
+	mv $@.new $@
+
+# Picture of the macro for the README
+picture: build/layout/sitter_bias.gds
+	$${PYTHON_EXE:?names the Python that has the klayout module} doc/layout_picture.py $< doc/sitter_bias_layout.png
 
 validate:
 	@for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
@@ -19,10 +51,15 @@ validate:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: validate
+signoff: layout wires validate
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
+
+# Corner crossings, run once outside CI. Only the spec group runs, so the verdict is PARTIAL.
+.PHONY: crossings
+crossings: layout
+	$(SIGNOFF) run crossings/sitter_bias_crossings.toml --only spec
 
 clean:
 	rm -rf build
