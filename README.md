@@ -3,9 +3,10 @@
 sitter_bias is a 1 uA bias generator macro for a sensor-interface chip on SKY130, built from 1.8 V
 devices. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
 the loop on a PWD release or a VDD ramp, and then turns itself off from NBIAS through a threshold
-device, so that it leaves only a few nanoamps and no noise once the reference runs. An RC filter on
-PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the output noise, and two cascoded sources and two
-cascoded sinks deliver 1 uA each.
+device, so that it leaves only a few nanoamps and no noise once the reference runs. A long-channel
+keeper with its gates on VSS fires the kick where no edge does, such as a slow supply ramp. An RC
+filter on PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the output noise, and two cascoded
+sources and two cascoded sinks deliver 1 uA each.
 
 ```
         VDD ───────────┬────────────────┬──────────────────────┬─────────────────┐
@@ -23,74 +24,120 @@ cascoded sinks deliver 1 uA each.
 
 ## Results
 
-All figures below are on the schematic netlists with estimated wire loads, because no block is
-drawn yet. They come from the sign-off's own table of the run `signoff run signoff/sitter_bias.toml`
-on the circuits of commit 2158639 (verdict SIGNOFF OPEN). Each worst value is over the five
-corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and 125 C) unless the row names
-fewer.
+Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
+between the blocks taken from the extraction of the whole macro. The figures come from the
+sign-off's own tables of the runs `signoff run signoff/sitter_bias.toml`,
+`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 4133b89 (verdicts
+SIGNOFF OPEN, PASS and PASS). Each worst value is over the five corners (tt; ss, 1.62 V at -40 C
+and 125 C; ff, 1.98 V at -40 C and 125 C) unless the row names fewer. The last four rows are the
+project's own.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Output current, each output, typical | at least 0.95, at most 1.05 | 0.9951 | uA | tt | met on the schematic |
-| Output current, each output, every corner | at least 0.5, at most 2 | 0.71565 | uA | ss_cold | met on the schematic |
-| Start-up time after the PWD release, every output within 1% | at most 100 | 53.778 | us | ss_cold | met on the schematic |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 49.229 | us | ss_cold | met on the schematic |
-| Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met on the schematic |
-| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 43.341 | us | tt sample 6 | met on the schematic |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 38.698 | us | tt sample 17 | met on the schematic |
-| Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met on the schematic |
-| Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 146.3 | % | ff_hot | missed on the schematic |
-| Start-up circuit current once settled | at most 10 | 2.0867 | nA | ff_hot | met on the schematic |
-| Output current noise at 100 kHz, each output | at most 2 | 1.2891 | pA/rtHz | ff_hot | met on the schematic |
-| Output change from 1.62 to 1.98 V, each output | at most 3 | 1.4028 | %/V | ss_cold | met on the schematic |
-| Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.502 | % | ss_cold, sigma of 30 samples | met on the schematic |
-| Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.8528 | % | ss_cold, sigma of 30 samples | met on the schematic |
-| Supply current with PWD low | at most 12 | 9.201 | uA | tt | met on the schematic |
-| Model start-up time against the transistors' after the PWD release | at most 20 | - | % | - | not measured |
-| Supply current with PWD high | at most 20 | 9.0388 | nA | ff_hot | met on the schematic (stretch) |
-| Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1449 | uA | ff_hot temp=27 | met on the schematic (stretch) |
-| CTRL held up by the keeper with NBIAS and VCASN at VSS, in % of VDD | at least 90 | 99.686 | % | ff_cold | met on the schematic |
+| Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met, extracted |
+| Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.517 | us | ss_cold | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.412 | us | ss_cold | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met, extracted |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.592 | us | tt sample 2 | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 41.363 | us | tt sample 2 | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met, extracted |
+| Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed, extracted |
+| Start-up circuit current once settled | at most 10 | 7.5055 | nA | ff_cold | met, extracted |
+| Output current noise at 100 kHz, each output | at most 2 | 1.2488 | pA/rtHz | ff_hot | met, extracted |
+| Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met, extracted |
+| Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3914 | % | ss_cold, sigma of 30 samples | met, extracted |
+| Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.5174 | % | ss_cold, sigma of 30 samples | met, extracted |
+| Supply current with PWD low | at most 12 | 9.0937 | uA | tt | met, extracted |
+| Model start-up time against the transistors' after the PWD release | at most 20 | - | % | - | not measured, no model yet |
+| Supply current with PWD high | at most 20 | 14.169 | nA | ff_hot | met, extracted (stretch) |
+| Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met, extracted (stretch) |
+| Output current with bias_core extracted (blocks configuration) | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
+| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 7.5055 | nA | ff_cold | met, extracted |
+| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.517 | us | ss_cold | met, extracted |
+| Noise with bias_outputs extracted (blocks configuration) | at most 2 | 1.2488 | pA/rtHz | ff_hot | met, extracted |
+| Output current, whole macro extracted flat | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
+| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.496 | us | ss_cold | met, extracted |
+| Area of the whole macro | at most 15000 | 20522 | um2 | bounding box | missed (stretch) |
+| Start-up time from a dead loop at a steady supply, the keeper alone | at most 100 | 86.45 | us | ss_cold | met, extracted |
+| Largest output current against its own direction after the PWD release | at most 1.5 | 0.8007 | uA | ff_hot | met, extracted |
+| Source-drain voltage of the loop's PMOS cascode xmpc1 | at least 100 | 123.33 | mV | ff_hot | met, extracted |
+| Source-drain voltage of the loop's PMOS mirror device xmp1 | at least 150 | 215.84 | mV | ss_cold | met, extracted |
+
+Every block and the macro are clean in DRC (the kit's KLayout deck and Magic's full rules) and
+match their netlists in LVS. The planted faults are caught: the threshold device's gate tied to
+VSS fails the start-up current, and a missing pin in the macro's wiring fails LVS.
 
 Open items, with their reasons, are listed in `signoff/pending`. The row without the start-up is
-missed only at 125 C, where leakage starts the loop by itself, as the note Self-start without the
-start-up at 125 C explains.
+missed only at 125 C, where leakage starts the loop by itself. The note Self-start without the
+start-up at 125 C gives the analysis and six recorded attempts, none of which met it. The shortest
+bench of each block was also run once at the corner crossings that the five corners leave out, and
+with a 10 ms ramp; every row held there (Corner crossings, in `doc/`).
+
+## Layout
+
+![Layout of sitter_bias](doc/sitter_bias_layout.png)
+
+The macro is 130.0 um by 157.9 um (20,522 um^2). From the top: the filter with its eight MIM
+capacitors over the resistor row, the start-up block with its keeper serpentine, the core, and the
+output mirrors. The nets between the blocks run in a channel on the right, one metal4 trunk for
+each, fed by metal2 stubs from the blocks' pins, with the VDD and VSS trunks at the right edge.
+The output mirrors are common-centroid rows (D F A B F F B A F D for the PMOS units, the same
+pattern for the NMOS units) with dummies, the loop's diode sits at the centre of its 3 x 3 array,
+and the core and filter resistors are unit segments in one row with a dummy at each end.
+
+| Block | Area (um^2) |
+|---|---|
+| bias_filter | 6,142 |
+| bias_startup | 2,995 |
+| bias_core | 2,541 |
+| bias_outputs | 2,316 |
+| sitter_bias (macro) | 20,522 |
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | |
-| PWD | input | power-down, high turns the macro off; 1.8 V logic, no pull resistor |
-| ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V |
-| ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V |
+| Pin | Direction | Description | In the layout |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | metal4 trunk at the right edge |
+| VSS | ground | | metal4 trunk beside the VDD trunk |
+| PWD | input | power-down, high turns the macro off; 1.8 V logic, no pull resistor | metal2, right edge |
+| ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V | metal2, right and left edge |
+| ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V | metal2, right and left edge |
 
 ## Running it
 
 On a fresh machine, from the top of the checkout:
 
 ```
-make setup signoff    # the main job: every bench at every corner, judged against the limits
-make setup check      # the tests: the unit tests of the measurements, then the sign-off
+make setup check      # the unit tests, the layout from source, then the sign-off of every configuration
+make layout           # the four blocks and the macro, as GDS in build/layout
+make wires            # the wire loads between the blocks, from the macro's extraction
+make picture          # doc/sitter_bias_layout.png, through KLayout's Python module ($PYTHON_EXE)
+make crossings        # the corner crossings, outside CI
 ```
 
-`.ci/run` installs the Debian packages the flow calls, prints the open items and then runs
-`make setup check`. The machine provides ngspice 45, the SKY130 PDK under `$PDK_ROOT` and the
-sign-off command `signoff`. A whole CI run on a clean clone took 1 min 40 s on 8 cores (10.5 CPU
-minutes, so about 6 minutes on 2 cores), measured on commit e295bb7.
+`.ci/run` installs the Debian packages the flow calls, checks that the simulator, Magic, Netgen,
+KLayout and the kit are there, prints the open items and then runs `make setup check`. The machine
+provides ngspice 45, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off
+command `signoff`. CI_TIME_PLACEHOLDER
 
 `signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
-the benches in `benches/` at each corner and over the mismatch samples, and holds every figure to
-the locked limits in `signoff/sitter_bias.limits.toml`. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+the benches in `benches/` at each corner and over the mismatch samples, checks DRC, LVS and the
+extraction of the drawn blocks and macro, and holds every figure to the locked limits in
+`signoff/*.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The three
+configurations are `sitter_bias` (every row of the specification, on the extracted blocks),
+`sitter_bias_blocks` (DRC, LVS and one row for each drawn block) and `sitter_bias_macro` (the
+whole macro extracted flat, and its area).
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit for each block, and `sitter_bias.spice`, which wires them |
+| `cells/` | one hand-written subcircuit for each block, `sitter_bias.spice`, which wires them, and the wire loads between them |
+| `layout/` | one Magic script for each block and one for the macro, the shared drawing steps, and the wire-load script |
 | `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `tests/` | unit tests of the measurements, their input cases, and the planted faults |
-| `doc/` | the design review table and the notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
+| `tests/` | unit tests of the measurements and the wire loads, their input cases, and the planted faults |
+| `doc/` | the design review table, the notes on design failures, the corner crossings and the layout picture with its script |
