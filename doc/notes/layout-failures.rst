@@ -1,0 +1,41 @@
+Failures met while drawing the layout
+=====================================
+
+Each of these failed a check of the sign-off (``signoff run`` on a configuration of kind analog
+that lists the block) or broke the build, and each is mended in the scripts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Failure
+     - Cause and fix
+   * - sitter_bias
+     - DRC: 51 metal3 areas below 0.24 um^2 (met3.6 and m3.6)
+     - The metal3 between a via2 and a via3 on a trunk was only the vias' enclosure. Each stack now
+       has a 0.6 x 0.5 um metal3 pad.
+   * - sitter_bias
+     - The macro's build wrote bias_outputs.gds in place of sitter_bias.gds
+     - The macro's script looped over the blocks with the same variable name as the GDS writer's
+       top cell. The writer now keeps its own name.
+   * - bias_startup
+     - LVS: CTRL split in two after the keeper went from 15 to 14 rows
+     - The metal2 spine from the keeper's end to the kick gates was drawn up to the keeper's top
+       row, which now ends below the kick gates. The spine now reaches whichever is higher.
+   * - bias_core
+     - DRC: licon.2 where two devices of unequal size shared a guard-ring side
+     - The generator spaces ring contacts from each device's centre, so unequal neighbours put
+       them out of step. Only equal devices share a ring side, and the others keep 0.5 um apart.
+   * - bias_core
+     - DRC: metal1 gaps of 0.05 um along abutted rings
+     - Each ring's metal stops 0.025 um short of its end. One metal1 strip is painted along the
+       whole shared side.
+   * - bias_filter
+     - DRC: metal3 within 1.2 um of a MIM (capm.2b) and 1.34 um of its plate (capm.11)
+     - The via island that takes PBIAS_F to the top plates sat too close. The array moved up, so
+       the island keeps its distance.
+   * - every block
+     - A via missing from the layout with no error in the build
+     - The kit's via procedures only print a message when the box is smaller than the via (0.26,
+       0.28 and 0.32 um for via1, via2 and via3). Every via is drawn through ``via_at`` with a box
+       of at least that size.
