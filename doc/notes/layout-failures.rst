@@ -34,8 +34,8 @@ that lists the block) or broke the build, and each is mended in the scripts.
      - DRC: metal3 within 1.2 um of a MIM (capm.2b) and 1.34 um of its plate (capm.11)
      - The via island that takes PBIAS_F to the top plates sat too close. The array moved up, so
        the island keeps its distance.
-   * - every block
+   * - bias_filter
      - A via missing from the layout with no error in the build
      - The kit's via procedures only print a message when the box is smaller than the via (0.26,
-       0.28 and 0.32 um for via1, via2 and via3). Every via is drawn through ``via_at`` with a box
-       of at least that size.
+       0.28 and 0.32 um for via1, via2 and via3). Every via box in the scripts is at least that
+       size, and LVS shows a via that is still missing as a split net.
