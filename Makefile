@@ -12,9 +12,9 @@ LAYOUT_COMMON := layout/common.tcl layout/write_gds.tcl
 
 all: layout wires validate
 
-# Python test runner; the simulators and the PDK come with the machine
+# Python test runner, plotting and PNG packing; the simulators and the PDK come with the machine
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib pillow
 
 # Each block alone, and the macro, which draws the four blocks in one session
 layout: $(BLOCKS:%=build/layout/%.gds) build/layout/sitter_bias.gds build/layout/sitter_bias.spice
@@ -60,6 +60,12 @@ check: test signoff
 .PHONY: crossings
 crossings: layout
 	$(SIGNOFF) run crossings/sitter_bias_crossings.toml --only spec
+
+# Datasheet curves through signoff sim, drawn into doc/, and build/datasheet/characteristics.md from
+# the last sign-off run of signoff/sitter_bias.toml; run outside CI
+.PHONY: datasheet
+datasheet: layout picture
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -32,10 +32,12 @@ proc bias_filter_draw {} {
     }
     paint_box metal4 0.395 [expr {[lindex $rows 0] + 13.09}] 109.005 [expr {[lindex $rows 1] - 13.09}]
 
-    # Resistor row: 20 segments and a dummy at each end
+    # Resistor row: 20 segments and a dummy at each end, ends 3.53 um above the bottom edge
+    set segment 24
+    set half [expr {$segment / 2.0}]
     set rx 10.5
-    set ry 15.53
-    place_device R sky130_fd_pr__res_high_po_0p35 {w 0.35 l 24 nx 22 viagb 100 viagt 100} $rx $ry
+    set ry [expr {$half + 3.53}]
+    place_device R sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $segment nx 22 viagb 100 viagt 100] $rx $ry
     set pad_pitch 0.83
     set pad_left [expr {$rx - 8.84}]
 
@@ -44,25 +46,25 @@ proc bias_filter_draw {} {
         set x1 [expr {$pad_left + $k * $pad_pitch}]
         set x2 [expr {$x1 + $pad_pitch + 0.25}]
         if {$k % 2} {
-            paint_box metal1 $x1 [expr {$ry + 11.945}] $x2 [expr {$ry + 14.05}]
+            paint_box metal1 $x1 [expr {$ry + $half - 0.055}] $x2 [expr {$ry + $half + 2.05}]
         } else {
-            paint_box metal1 $x1 [expr {$ry - 14.05}] $x2 [expr {$ry - 11.945}]
+            paint_box metal1 $x1 [expr {$ry - $half - 2.05}] $x2 [expr {$ry - $half + 0.055}]
         }
     }
 
     # Dummies tied to the guard ring
     foreach k {0 21} {
         set x1 [expr {$pad_left + $k * $pad_pitch}]
-        paint_box metal1 $x1 [expr {$ry + 11.945}] [expr {$x1 + 0.25}] [expr {$ry + 14.6}]
-        paint_box metal1 $x1 [expr {$ry - 14.6}] [expr {$x1 + 0.25}] [expr {$ry - 11.945}]
+        paint_box metal1 $x1 [expr {$ry + $half - 0.055}] [expr {$x1 + 0.25}] [expr {$ry + $half + 2.6}]
+        paint_box metal1 $x1 [expr {$ry - $half - 2.6}] [expr {$x1 + 0.25}] [expr {$ry - $half + 0.055}]
     }
 
     # Segment ends down to the bottom edge
     foreach k {1 20} {
         set xc [expr {$pad_left + $k * $pad_pitch + 0.125}]
-        box values [expr {$xc - 0.13}]um [expr {$ry - 13.2}]um [expr {$xc + 0.13}]um [expr {$ry - 12.94}]um
+        box values [expr {$xc - 0.13}]um [expr {$ry - $half - 1.2}]um [expr {$xc + 0.13}]um [expr {$ry - $half - 0.94}]um
         sky130::via1_draw
-        paint_box metal2 [expr {$xc - 0.2}] 0 [expr {$xc + 0.2}] [expr {$ry - 12.9}]
+        paint_box metal2 [expr {$xc - 0.2}] 0 [expr {$xc + 0.2}] [expr {$ry - $half - 0.9}]
     }
     set pbias_x [expr {$pad_left + $pad_pitch + 0.125}]
     set pbias_f_x [expr {$pad_left + 20 * $pad_pitch + 0.125}]

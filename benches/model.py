@@ -1,0 +1,419 @@
+"""Model bench: characterise the blocks, run the model on the PWD release and compare with the macro."""
+
+import argparse
+import bisect
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (OUTPUTS, MeasureError, format_line, interpolate, reach_instant,  # noqa: E402
+                     read_pairs, read_waveform, measure_startup, note, window_mean)
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = (ROOT / "model" / "sitter_bias.sv", ROOT / "model" / "pwd_release.sv")
+TOP = ROOT / "cells" / "sitter_bias.spice"
+BLOCKS = ("bias_core", "bias_startup", "bias_filter", "bias_outputs")
+
+FINAL_SPAN = 10e-6
+LOOP_FRACTION = 0.9
+NBIAS_ALIVE = 0.2
+TAIL = (0.003, 0.3)
+SLEW_SPAN = 0.5e-6
+FIT_RANGE = (0.2, 1.5)
+SWEEP = (30e-6, 120e-6)
+SETTLED_END = 140e-6
+LOW_END = 170e-6
+HIGH_END = 200e-6
+FILTER_STOP = 150e-6
+FILTER_RUNS = 3
+FILTER_SETTLE = 20
+MACRO_STOP = 190e-6
+LOG_FAILURE = re.compile(r"error|abort|not converge|singular|timestep too small", re.IGNORECASE)
+
+
+# Decks
+
+def top_netlist(folder):
+    """The macro's top without the blocks, which come from the sign-off's netlist."""
+    lines = []
+    for line in TOP.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            name = Path(words[1]).stem
+            if name in BLOCKS:
+                continue
+            line = f".include {(TOP.parent / words[1]).resolve()}"
+        lines.append(line)
+    path = folder / "top.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def compose(deck, folder, header, netlist, params=None):
+    """The deck with the corner's header and netlist after its title line, ready to run in folder."""
+    params = params or {}
+    title, *body = deck.read_text().splitlines()
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    for line in body:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]) == Path("cells/sitter_bias.spice"):
+            line = f".include {top_netlist(folder).name}"
+        elif len(words) >= 2 and words[0].lower() == ".param":
+            kept = [word for word in words[1:] if word.split("=")[0] not in params]
+            if not kept:
+                continue
+            line = " ".join([words[0]] + kept)
+        lines.append(line)
+    path = folder / deck.name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(deck, folder, outputs):
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    log = folder / f"{deck.stem}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if LOG_FAILURE.search(line):
+            raise MeasureError(f"{log}:{number}: {line.strip()}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise MeasureError(f"{deck.name}: ngspice wrote no {', '.join(missing)}")
+
+
+# Characterisation
+
+def final_mean(wave, values):
+    return window_mean(wave.scale, values, wave.end - FINAL_SPAN, wave.end)
+
+
+def drive(wave, node):
+    """Gate drive VDD - node of each sample."""
+    return [supply - value for supply, value in zip(wave.columns["vdd"], wave.columns[node])]
+
+
+def loop_parameters(release, ramp, low, high, event):
+    """Loop delay, settled drive and its supply slope, and the supply at which the loop runs."""
+    final = final_mean(release, release.columns["nbias"])
+    if final < NBIAS_ALIVE:
+        raise MeasureError(f"{release.path}: NBIAS settles at {final:g} V, the loop never reaches its operating point")
+    instant = reach_instant(release.scale, release.columns["nbias"], LOOP_FRACTION * final, event)
+    if instant is None:
+        raise MeasureError(f"{release.path}: NBIAS never reaches {LOOP_FRACTION:.0%} of its final value")
+
+    final_ramp = final_mean(ramp, ramp.columns["nbias"])
+    if final_ramp < NBIAS_ALIVE:
+        raise MeasureError(f"{ramp.path}: NBIAS settles at {final_ramp:g} V, the loop never reaches its operating point")
+    on = reach_instant(ramp.scale, ramp.columns["nbias"], LOOP_FRACTION * final_ramp, ramp.scale[0])
+    if on is None:
+        raise MeasureError(f"{ramp.path}: NBIAS never reaches {LOOP_FRACTION:.0%} of its final value")
+
+    supplies = [final_mean(wave, wave.columns["vdd"]) for wave in (low, high)]
+    drives = [final_mean(wave, drive(wave, "pbias")) for wave in (low, high)]
+    if supplies[1] - supplies[0] < 0.1:
+        raise MeasureError(f"{low.path}, {high.path}: supplies {supplies[0]:g} and {supplies[1]:g} V are too close")
+
+    return {
+        "LOOP_DELAY": instant - event,
+        "VDD_ON": interpolate(ramp.scale, ramp.columns["vdd"], on),
+        "VSG_FINAL": final_mean(release, drive(release, "pbias")),
+        "VSG_LINE": (drives[1] - drives[0]) / (supplies[1] - supplies[0]),
+    }
+
+
+def filter_parameters(times, drives, start):
+    """Slew rate and time constant of the drive's approach to its final value from start on."""
+    final = window_mean(times, drives, times[-1] - FINAL_SPAN, times[-1])
+    initial = interpolate(times, drives, start)
+    step = final - initial
+    if step <= 0:
+        raise MeasureError(f"drive falls from {initial:g} to {final:g} V, no step to fit")
+
+    # time constant from the log-linear tail
+    points = [(t, math.log((final - v) / step)) for t, v in zip(times, drives)
+              if t > start and TAIL[0] < (final - v) / step < TAIL[1]]
+    if len(points) < 10:
+        raise MeasureError(f"only {len(points)} samples in the filter's tail, need 10")
+    slope = fit_line(points)[0]
+    if slope >= 0:
+        raise MeasureError("the filter's tail does not decay")
+
+    # fastest rise over a short span
+    first = bisect.bisect_left(times, start)
+    slew = max((interpolate(times, drives, t + SLEW_SPAN) - v) / SLEW_SPAN
+               for t, v in zip(times[first:], drives[first:]) if t + SLEW_SPAN <= times[-1])
+    return {"SLEW": slew, "TAU": -1.0 / slope, "STEP": step}
+
+
+def fit_line(points):
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    sxx = sum((x - mean_x) ** 2 for x, _ in points)
+    if sxx == 0:
+        raise MeasureError("no spread in x, no line to fit")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / sxx
+    return slope, mean_y - slope * mean_x
+
+
+def ekv(drive_v, ispec, vt, slope):
+    knee = math.log1p(math.exp((drive_v - vt) / (2 * slope)))
+    return ispec * knee * knee
+
+
+def fit_characteristic(drives, currents):
+    """EKV fit (specific current, knee, slope) of current against drive, least squares in log."""
+    points = [(v, math.log(i)) for v, i in zip(drives, currents) if i > 0]
+    if len(points) < 10:
+        raise MeasureError(f"only {len(points)} positive samples of the characteristic, need 10")
+
+    def shape(vt, slope):
+        return [2 * math.log(math.log1p(math.exp((v - vt) / (2 * slope)))) for v, _ in points]
+
+    def cost(vt, slope):
+        if not 0.005 < slope < 0.5:
+            return math.inf
+        try:
+            logs = shape(vt, slope)
+        except (OverflowError, ValueError):
+            return math.inf
+        offset = sum(y - s for (_, y), s in zip(points, logs)) / len(points)
+        return sum((y - s - offset) ** 2 for (_, y), s in zip(points, logs))
+
+    vt, slope = nelder_mead(cost, (max(v for v, _ in points), 0.04), (0.1, 0.01))
+    logs = shape(vt, slope)
+    offset = sum(y - s for (_, y), s in zip(points, logs)) / len(points)
+    worst = max(abs(y - s - offset) for (_, y), s in zip(points, logs))
+    return {"ISPEC": math.exp(offset), "VT": vt, "SLOPE": slope, "FIT_ERROR": math.expm1(worst)}
+
+
+def nelder_mead(cost, start, scale, iterations=2000, tolerance=1e-14):
+    simplex = [list(start), [start[0] + scale[0], start[1]], [start[0], start[1] + scale[1]]]
+    values = [cost(*point) for point in simplex]
+    for _ in range(iterations):
+        order = sorted(range(3), key=values.__getitem__)
+        simplex = [simplex[i] for i in order]
+        values = [values[i] for i in order]
+        if values[2] - values[0] <= tolerance * (1 + abs(values[0])):
+            break
+        centre = [(simplex[0][k] + simplex[1][k]) / 2 for k in range(2)]
+
+        def toward(factor):
+            return [centre[k] + factor * (simplex[2][k] - centre[k]) for k in range(2)]
+
+        reflected = toward(-1)
+        value = cost(*reflected)
+        if value < values[0]:
+            expanded = toward(-2)
+            expanded_value = cost(*expanded)
+            simplex[2], values[2] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[1]:
+            simplex[2], values[2] = reflected, value
+        else:
+            contracted = toward(0.5)
+            contracted_value = cost(*contracted)
+            if contracted_value < values[2]:
+                simplex[2], values[2] = contracted, contracted_value
+            else:
+                for index in (1, 2):
+                    simplex[index] = [(simplex[0][k] + simplex[index][k]) / 2 for k in range(2)]
+                    values[index] = cost(*simplex[index])
+    best = min(range(3), key=values.__getitem__)
+    if not math.isfinite(values[best]):
+        raise MeasureError("the characteristic fit found no finite point")
+    return simplex[best]
+
+
+def output_parameters(wave, vsg_final):
+    """Characteristic and supply sensitivity of the sources and of the sinks."""
+    settled = (SETTLED_END - FINAL_SPAN, SETTLED_END)
+    low = (LOW_END - FINAL_SPAN, LOW_END)
+    high = (HIGH_END - FINAL_SPAN, HIGH_END)
+    if wave.end < HIGH_END:
+        raise MeasureError(f"{wave.path}: run ends at {wave.end * 1e6:g} us, before {HIGH_END * 1e6:g} us")
+    if abs(wave.mean("vsg", settled) - vsg_final) > 1e-3:
+        raise MeasureError(f"{wave.path}: settled drive {wave.mean('vsg', settled):g} V, expected {vsg_final:g} V")
+
+    first = bisect.bisect_left(wave.scale, SWEEP[0])
+    last = bisect.bisect_right(wave.scale, SWEEP[1])
+    supplies = (wave.mean("vdd", low), wave.mean("vdd", high))
+
+    parameters = {}
+    for kind, names in (("SRC", ("isrc0", "isrc1")), ("SNK", ("isnk0", "isnk1"))):
+        currents = [sum(values) / len(values) for values in zip(*(wave.columns[name] for name in names))]
+        nominal = window_mean(wave.scale, currents, *settled)
+        if not 0.5e-6 <= nominal <= 2e-6:
+            raise MeasureError(f"{wave.path}: {kind.lower()} current {nominal * 1e6:g} uA at the settled drive is off its range")
+        sweep = [(v, i) for v, i in zip(wave.columns["vsg"][first:last], currents[first:last])
+                 if FIT_RANGE[0] * nominal <= i <= FIT_RANGE[1] * nominal]
+        fit = fit_characteristic(*zip(*sweep)) if sweep else fit_characteristic([], [])
+        line = ((window_mean(wave.scale, currents, *high) - window_mean(wave.scale, currents, *low))
+                / nominal / (supplies[1] - supplies[0]))
+        parameters.update({f"{kind}_{key}": value for key, value in fit.items()})
+        parameters[f"{kind}_LINE"] = line
+        parameters[f"{kind}_CURRENT"] = nominal
+    return parameters
+
+
+# Model
+
+MODEL_PARAMETERS = ("VDD_NOMINAL", "VDD_ON", "LOOP_DELAY", "VSG_FINAL", "VSG_LINE", "SLEW", "TAU",
+                    "SRC_ISPEC", "SRC_VT", "SRC_SLOPE", "SRC_LINE",
+                    "SNK_ISPEC", "SNK_VT", "SNK_SLOPE", "SNK_LINE")
+
+
+def run_model(folder, parameters, events, end):
+    out = folder / "model_pwd.txt"
+    out.unlink(missing_ok=True)
+    top = "sitter_bias_pwd_release"
+    overrides = [f"-P{top}.{name}={parameters[name]:.9g}" for name in MODEL_PARAMETERS]
+    overrides += [f"-P{top}.VDD={parameters['VDD_NOMINAL']:.9g}", f"-P{top}.T_EVENT={events['t_event']:.9g}",
+                  f"-P{top}.T_FALL={events['t_fall']:.9g}", f"-P{top}.T_END={end:.9g}",
+                  f'-P{top}.OUT="{out.name}"']
+    log = folder / "model.log"
+    with open(log, "w") as stream:
+        for command in (["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, MODEL_SOURCES)],
+                        ["vvp", "-n", "model.vvp"]):
+            result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+            if result.returncode != 0:
+                raise MeasureError(f"{command[0]} exited with {result.returncode}, see {log}")
+    if not out.is_file():
+        raise MeasureError(f"the model wrote no {out}")
+    (folder / "model_pwd.event").write_text(format_line("t_event", events["t_event"]) + "\n")
+
+
+def settle_figure(lines, where):
+    values = [value for name, value in lines if name == "t_settle_us"]
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise MeasureError(f"{where}: no start-up time")
+    return values[0]
+
+
+def startup_error(model, transistors):
+    if not transistors > 0:
+        raise MeasureError(f"transistors' start-up time {transistors:g} us, no error to take")
+    return abs(model - transistors) / transistors * 100
+
+
+# Bench
+
+PRINTED = (
+    ("loop_delay_ns", "LOOP_DELAY", 1e9), ("vdd_on_v", "VDD_ON", 1),
+    ("vsg_final_v", "VSG_FINAL", 1), ("vsg_line_mv_per_v", "VSG_LINE", 1e3),
+    ("slew_v_per_us", "SLEW", 1e-6), ("tau_us", "TAU", 1e6), ("filter_step_v", "STEP", 1),
+    ("src_ua", "SRC_CURRENT", 1e6), ("src_ispec_ua", "SRC_ISPEC", 1e6), ("src_vt_v", "SRC_VT", 1),
+    ("src_slope_mv", "SRC_SLOPE", 1e3), ("src_fit_pct", "SRC_FIT_ERROR", 100),
+    ("src_line_pct_per_v", "SRC_LINE", 100),
+    ("snk_ua", "SNK_CURRENT", 1e6), ("snk_ispec_ua", "SNK_ISPEC", 1e6), ("snk_vt_v", "SNK_VT", 1),
+    ("snk_slope_mv", "SNK_SLOPE", 1e3), ("snk_fit_pct", "SNK_FIT_ERROR", 100),
+    ("snk_line_pct_per_v", "SNK_LINE", 100),
+)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set; the sign-off runs this bench")
+    return value
+
+
+class Corner:
+    """The sign-off's corner: run folder, model header and block netlist."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+
+    def simulate(self, name, outputs, params=None):
+        deck = compose(DECKS / name, self.folder, self.header, self.netlist, params)
+        simulate(deck, self.folder, outputs)
+
+
+def characterise_loop(corner):
+    cases = ("release", "ramp", "low", "high")
+    corner.simulate("loop.sp", [f"loop_{case}.txt" for case in cases] + ["loop_release.event"])
+    waves = [read_waveform(corner.folder / f"loop_{case}.txt", "time", ("vdd", "pbias", "nbias"))
+             for case in cases]
+    event = read_pairs(corner.folder / "loop_release.event", ("t_event",))["t_event"]
+    return loop_parameters(*waves, event)
+
+
+def characterise_filter(corner, loop_delay):
+    """Slew and time constant, with the run lengthened until the tail has 20 time constants."""
+    stop = FILTER_STOP
+    for _ in range(FILTER_RUNS):
+        corner.simulate("filter.sp", ("filter.txt", "filter.event"), {"tstop": stop})
+        wave = read_waveform(corner.folder / "filter.txt", "time", ("vdd", "pbias_f"))
+        start = read_pairs(corner.folder / "filter.event", ("t_event",))["t_event"] + loop_delay
+        parameters = filter_parameters(wave.scale, drive(wave, "pbias_f"), start)
+        if wave.end >= start + FILTER_SETTLE * parameters["TAU"]:
+            parameters["START"] = start
+            return parameters
+        stop = start + 1.25 * FILTER_SETTLE * parameters["TAU"]
+    raise MeasureError(f"the filter is still settling after {FILTER_RUNS} runs, the last to {wave.end * 1e6:g} us")
+
+
+def characterise_outputs(corner, vsg_final):
+    corner.simulate("outputs.sp", ("outputs.txt",), {"vsg_final": vsg_final})
+    wave = read_waveform(corner.folder / "outputs.txt", "time", ("vdd", "vsg", "isrc0", "isrc1", "isnk0", "isnk1"))
+    return output_parameters(wave, vsg_final)
+
+
+def compare(corner, parameters):
+    """Start-up times of the model and of the macro on the same PWD release."""
+    stop = max(MACRO_STOP, parameters["START"] + 1.25 * FILTER_SETTLE * parameters["TAU"])
+    corner.simulate("macro.sp", ("macro_pwd.txt", "macro_pwd.event"), {"tstop": stop})
+    events = read_pairs(corner.folder / "macro_pwd.event", ("t_event", "t_fall"))
+    macro = read_waveform(corner.folder / "macro_pwd.txt", "time", OUTPUTS)
+    run_model(corner.folder, parameters, events, macro.end)
+
+    transistors = settle_figure(measure_startup(corner.folder, "macro_pwd"), "macro_pwd")
+    model = settle_figure(measure_startup(corner.folder, "model_pwd"), "model_pwd")
+    return model, transistors
+
+
+def run(corner, vdd):
+    parameters = {"VDD_NOMINAL": vdd}
+    parameters.update(characterise_loop(corner))
+    parameters.update(characterise_filter(corner, parameters["LOOP_DELAY"]))
+    parameters.update(characterise_outputs(corner, parameters["VSG_FINAL"]))
+    (corner.folder / "model_params.txt").write_text(
+        "".join(format_line(name, parameters[name]) + "\n" for name in MODEL_PARAMETERS))
+
+    model, transistors = compare(corner, parameters)
+    lines = [(name, parameters[key] * scale) for name, key, scale in PRINTED]
+    lines += [("t_model_us", model), ("t_macro_us", transistors),
+              ("startup_err_pct", startup_error(model, transistors))]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the blocks and compare the model's start-up with the macro's.")
+    parser.parse_args(argv)
+    try:
+        corner = Corner(Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
+                        environment("SIGNOFF_NETLIST"))
+        lines = run(corner, float(environment("SIGNOFF_VDD")))
+    except (MeasureError, ValueError) as error:
+        note(str(error))
+        return 1
+    for name, value in lines:
+        print(format_line(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

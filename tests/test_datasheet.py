@@ -1,0 +1,216 @@
+"""Known-answer checks of doc/datasheet.py's readers and its characteristics table."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+
+UA = 1e-6
+US = 1e-6
+OUTPUTS = datasheet.OUTPUTS
+
+
+# Writers
+
+def write_table(path, columns):
+    names = list(columns)
+    lines = [" " + " ".join(f"{name:<20}" for name in names)]
+    for row in zip(*columns.values()):
+        lines.append(" " + " ".join(f"{value: .10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_outputs(path, times, signal, **extra):
+    columns = {"time": times}
+    columns.update({name: [signal(t) for t in times] for name in OUTPUTS})
+    columns.update({name: [value(t) for t in times] for name, value in extra.items()})
+    write_table(path, columns)
+
+
+def grid(end, step=0.5 * US):
+    return [index * step for index in range(round(end / step) + 1)]
+
+
+def approach(event, tau, final=UA):
+    return lambda t: final * (1 - math.exp(-(t - event) / tau)) if t > event else 0.0
+
+
+def model_folder(folder, event=20 * US):
+    times = grid(190 * US)
+    write_outputs(folder / "macro_pwd.txt", times, approach(event, 8 * US), pbias_f=lambda t: 1.0)
+    write_outputs(folder / "model_pwd.txt", times, approach(event, 9 * US))
+    (folder / "macro_pwd.event").write_text(f"t_event = {event:g}\n")
+
+
+def item_of(row):
+    [item] = [item for item in datasheet.CHARACTERISTICS if item.spread == row]
+    return item
+
+
+def characteristic_of(row):
+    return datasheet.characteristic(datasheet.read_values(CASES / "values.csv"), item_of(row))
+
+
+# Characteristics table
+
+def test_output_current_spans_corners_and_takes_tt_value_farthest_from_nominal():
+    figures = characteristic_of("iout_corners")
+    assert figures["min"] == 0.7
+    assert figures["max"] == 1.4
+    assert figures["typ"] == 0.97
+    assert figures["unit"] == "uA"
+    assert figures["corners"] == list(datasheet.CORNERS)
+
+
+def test_typical_of_a_max_row_is_the_largest_tt_value():
+    assert characteristic_of("noise")["typ"] == 0.9
+    assert characteristic_of("startup_pwd")["typ"] == 45.0
+
+
+@pytest.mark.parametrize("candidates", [(0.6, 0.9), (0.9, 0.6)])
+def test_worst_is_the_largest_in_either_order(candidates):
+    assert datasheet.worst(candidates, None) == 0.9
+
+
+@pytest.mark.parametrize("candidates", [(0.97, 1.02), (1.02, 0.97)])
+def test_worst_is_farthest_from_nominal_in_either_order(candidates):
+    assert datasheet.worst(candidates, 1.0) == 0.97
+
+
+def test_sigma_rows_are_read_at_their_corner():
+    figures = characteristic_of("match_sources")
+    assert (figures["min"], figures["typ"], figures["max"]) == (0.8, 1.1, 1.4)
+
+
+def test_single_corner_rows():
+    supply = characteristic_of("supply_current")
+    assert (supply["min"], supply["typ"], supply["max"], supply["corners"]) == (9.1, 9.1, 9.1, ["tt"])
+    power_down = characteristic_of("power_down_current")
+    assert (power_down["min"], power_down["typ"], power_down["max"]) == (14.2, None, 14.2)
+    assert power_down["corners"] == ["ff_hot"]
+
+
+def test_rows_without_values_are_listed_as_not_measured():
+    values = datasheet.read_values(CASES / "values.csv")
+    text, missing = datasheet.characteristics_table(values, "values.csv")
+    assert "model_startup" in missing
+    assert "| Model start-up time against the transistors' | after the PWD release | not measured |" in text
+    assert "| Output current | each output | 0.7 | 0.97 | 1.4 | uA | all five |" in text
+    assert "| Power-down supply current | PWD high | 14.2 | - | 14.2 | nA | ff_hot |" in text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_value.csv", "not a number: 'O.5'"),
+    ("short_line.csv", "4 fields, expected 5"),
+    ("wrong_header.csv", "header is"),
+    ("no_such_file.csv", "cannot read"),
+])
+def test_garbled_or_missing_values_fail(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(CASES / case)
+
+
+def test_value_away_from_the_corners_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nnoise,tt temp=27,0.9,pA/rtHz,configured\n")
+    with pytest.raises(datasheet.DatasheetError, match="not at one of the corners"):
+        datasheet.characteristic(datasheet.read_values(path), item_of("noise"))
+
+
+def test_nan_in_a_used_row_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nnoise,tt,nan,pA/rtHz,configured\n")
+    with pytest.raises(datasheet.DatasheetError, match="value is nan"):
+        datasheet.characteristic(datasheet.read_values(path), item_of("noise"))
+
+
+def test_failed_part_makes_main_exit_non_zero(tmp_path, capsys):
+    assert datasheet.main(["characteristics", "--values", str(tmp_path / "missing.csv")]) == 1
+    assert "error: characteristics" in capsys.readouterr().err
+
+
+# Run folders
+
+def test_startup_counts_time_from_the_release(tmp_path):
+    model_folder(tmp_path)
+    curves = datasheet.read_startup(tmp_path)
+    assert curves["macro"]["time_us"][0] == pytest.approx(0.0)
+    assert curves["macro"]["time_us"][-1] == pytest.approx(170.0)
+    assert curves["model"]["isnk1"][-1] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_pwd.txt", "macro_pwd.txt", "macro_pwd.event"])
+def test_startup_missing_file_fails(tmp_path, name):
+    model_folder(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(datasheet.MeasureError, match="cannot read"):
+        datasheet.read_startup(tmp_path)
+
+
+def test_startup_event_outside_run_fails(tmp_path):
+    model_folder(tmp_path)
+    (tmp_path / "macro_pwd.event").write_text("t_event = 2e-3\n")
+    with pytest.raises(datasheet.DatasheetError, match="outside the run"):
+        datasheet.read_startup(tmp_path)
+
+
+def test_settled_current_is_the_final_mean(tmp_path):
+    path = tmp_path / "temperature.txt"
+    write_outputs(path, grid(122 * US), approach(2 * US, 8 * US, 0.8 * UA))
+    currents = datasheet.settled_currents(path)
+    assert currents["isrc0"] == pytest.approx(0.8 * UA, rel=1e-6)
+
+
+def test_unsettled_current_fails(tmp_path):
+    path = tmp_path / "temperature.txt"
+    write_outputs(path, grid(122 * US), approach(2 * US, 40 * US))
+    with pytest.raises(datasheet.DatasheetError, match="not settled"):
+        datasheet.settled_currents(path)
+
+
+def test_noise_with_dead_operating_point_fails(tmp_path):
+    (tmp_path / "noise.op").write_text("".join(f"{name} = 1e-12\n" for name in OUTPUTS))
+    with pytest.raises(datasheet.DatasheetError, match="did not start"):
+        datasheet.read_noise(tmp_path)
+
+
+def test_noise_marks_100khz(tmp_path):
+    (tmp_path / "noise.op").write_text("".join(f"{name} = 1e-6\n" for name in OUTPUTS))
+    frequencies = [10e3 * 10 ** (index / 10) for index in range(21)]
+    for name in OUTPUTS:
+        write_table(tmp_path / f"noise_{name}.txt",
+                    {"frequency": frequencies, "onoise_spectrum": [1e-12 * 1e5 / f for f in frequencies]})
+    spectra = datasheet.read_noise(tmp_path)
+    assert spectra["isnk0"]["marked_pa"] == pytest.approx(1.0)
+    assert spectra["isrc0"]["density_pa"][0] == pytest.approx(10.0)
+
+
+def test_compliance_without_ramp_fails(tmp_path):
+    (tmp_path / "compliance.event").write_text("t_ramp = 1e-3\n")
+    for name in OUTPUTS:
+        times = grid(100 * US)
+        write_table(tmp_path / f"compliance_{name}.txt",
+                    {"time": times, "pin": [0.0] * len(times), name: [UA] * len(times)})
+    with pytest.raises(datasheet.DatasheetError, match="no ramp"):
+        datasheet.read_compliance(tmp_path)
+
+
+def test_failed_simulation_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="exited with status 1"):
+        datasheet.simulate("false", "doc/datasheet.toml", "noise", ["tt"], tmp_path / "noise")
+    with pytest.raises(datasheet.DatasheetError, match="cannot run"):
+        datasheet.simulate(str(tmp_path / "missing"), "doc/datasheet.toml", "noise", ["tt"], tmp_path / "noise")
+
+
+def test_missing_corner_folder_fails(tmp_path, capsys):
+    (tmp_path / "tt").mkdir()
+    model_folder(tmp_path / "tt")
+    assert datasheet.main(["startup", "--model-runs", str(tmp_path), "--pictures", str(tmp_path)]) == 1
+    assert "ss_cold: run folder is missing" in capsys.readouterr().err
