@@ -61,10 +61,11 @@ check: test signoff
 crossings: layout
 	$(SIGNOFF) run crossings/sitter_bias_crossings.toml --only spec
 
-# Datasheet curves through signoff sim, drawn into doc/, and build/datasheet/characteristics.md from
-# the last sign-off run of signoff/sitter_bias.toml; run outside CI
+# Datasheet curves through signoff sim, drawn into doc/, and its tables filled into doc/datasheet.md,
+# the electrical characteristics from a fresh sign-off of signoff/sitter_bias.toml; run outside CI
 .PHONY: datasheet
-datasheet: layout picture
+datasheet: layout wires picture
+	$(SIGNOFF) run signoff/sitter_bias.toml
 	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF)
 
 clean:

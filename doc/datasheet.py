@@ -20,7 +20,7 @@ CONFIG = "doc/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/sitter_bias.toml"
 VALUES = ROOT / "build" / "signoff" / "sitter_bias" / "spec" / "values.csv"
 RUNS = ROOT / "build" / "datasheet" / "runs"
-TABLE = ROOT / "build" / "datasheet" / "characteristics.md"
+DOCUMENT = ROOT / "doc" / "datasheet.md"
 PICTURES = ROOT / "doc"
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
@@ -28,6 +28,8 @@ TEMPERATURE_CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
 TEMPERATURES = (-40.0, -12.5, 15.0, 42.5, 70.0, 97.5, 125.0)
 NOISE_CORNERS = ("tt", "ff_hot")
 COMPLIANCE_CORNERS = ("tt", "ss_cold")
+CYCLE_CORNERS = ("tt", "ss_cold", "ff_hot")
+CYCLE_CASES = (("cycle_2u", 2), ("cycle_10u", 10), ("cycle_50u", 50))
 CORES = 3
 
 SETTLE_SPAN = 10e-6
@@ -47,7 +49,8 @@ NARROW = {"linewidth": 1.2}
 LOOKS = {"isrc0": WIDE, "isrc1": NARROW, "isnk0": WIDE, "isnk1": NARROW}
 KIND_COLOURS = {"isrc0": "C0", "isrc1": "C0", "isnk0": "C3", "isnk1": "C3"}
 
-Characteristic = namedtuple("Characteristic", "label typical spread conditions nominal")
+Characteristic = namedtuple("Characteristic", "label typical spread conditions nominal netlist",
+                            defaults=("extracted",))
 
 CHARACTERISTICS = (
     Characteristic("Output current", "iout_typical", "iout_corners", "each output", 1.0),
@@ -67,7 +70,7 @@ CHARACTERISTICS = (
     Characteristic("Power-down supply current", "power_down_current", "power_down_current",
                    "PWD high", None),
     Characteristic("Model start-up time against the transistors'", "model_startup", "model_startup",
-                   "after the PWD release", None),
+                   "after the PWD release", None, "model against extracted"),
 )
 
 
@@ -130,6 +133,39 @@ def after_event(wave, event, names):
     return curves
 
 
+MODEL_PARAMETERS = (
+    ("LOOP_DELAY", "Loop delay", "ns", 1e9),
+    ("VDD_ON", "Supply at which the loop runs", "V", 1),
+    ("VSG_FINAL", "Settled drive VDD - PBIAS_F", "V", 1),
+    ("VSG_LINE", "Change of the drive with VDD", "mV/V", 1e3),
+    ("SLEW", "Slew rate of the drive", "V/us", 1e-6),
+    ("TAU", "Filter time constant", "us", 1e6),
+    ("SRC_ISPEC", "Sources: specific current", "uA", 1e6),
+    ("SRC_VT", "Sources: knee of the drive", "V", 1),
+    ("SRC_SLOPE", "Sources: slope factor times thermal voltage", "mV", 1e3),
+    ("SRC_LINE", "Sources: supply sensitivity", "%/V", 100),
+    ("SNK_ISPEC", "Sinks: specific current", "uA", 1e6),
+    ("SNK_VT", "Sinks: knee of the drive", "V", 1),
+    ("SNK_SLOPE", "Sinks: slope factor times thermal voltage", "mV", 1e3),
+    ("SNK_LINE", "Sinks: supply sensitivity", "%/V", 100),
+)
+
+
+def read_model_parameters(folder):
+    return read_pairs(folder / "model_params.txt", [name for name, *_ in MODEL_PARAMETERS])
+
+
+def model_table(parameters, source):
+    corners = list(parameters)
+    lines = [f"From {source}.", "",
+             "| Parameter | Name | Unit | " + " | ".join(corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
+    for name, label, unit, scale in MODEL_PARAMETERS:
+        values = " | ".join(f"{parameters[corner][name] * scale:.4g}" for corner in corners)
+        lines.append(f"| {label} | {name} | {unit} | {values} |")
+    return "\n".join(lines) + "\n"
+
+
 def read_startup(folder):
     """Transistor and model currents of the model bench after the PWD release."""
     event = read_pairs(folder / "macro_pwd.event", ("t_event",))["t_event"]
@@ -189,6 +225,94 @@ def read_compliance(folder):
         curves[name] = {"pin_v": [wave.columns["pin"][index] for index in rows],
                         "current_ua": [wave.columns[name][index] * 1e6 for index in rows]}
     return curves
+
+
+def read_power_cycle(folder):
+    """Start-up time after each release that follows a short power-down, from the bench's post."""
+    path = folder / "post.log"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read: {error.strerror or error}") from None
+    times = []
+    for line in lines:
+        name, _, value = line.partition("=")
+        if name.strip() == "t_settle_us":
+            try:
+                times.append(float(value))
+            except ValueError:
+                raise DatasheetError(f"{path}: not a number: {line.strip()!r}") from None
+    if len(times) != len(CYCLE_CASES):
+        raise DatasheetError(f"{path}: {len(times)} start-up times, expected {len(CYCLE_CASES)}")
+    if not all(math.isfinite(value) for value in times):
+        raise DatasheetError(f"{path}: a start-up time is not measured: {times}")
+    return dict(zip((case for case, _ in CYCLE_CASES), times))
+
+
+def power_cycle_table(times, source):
+    corners = list(times)
+    lines = [f"From {source}.", "",
+             "| Time in power-down | " + " | ".join(corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    for case, off in CYCLE_CASES:
+        lines.append(f"| {off} us | " + " | ".join(f"{times[corner][case]:.1f} us" for corner in corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# Generated parts of the datasheet
+
+def fill(document, key, text):
+    """Replace the generated part KEY of the document, between its two marker lines."""
+    begin = f"<!-- {key}: generated by doc/datasheet.py -->"
+    end = f"<!-- end {key} -->"
+    try:
+        content = document.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{document}: cannot read: {error.strerror or error}") from None
+    if content.count(begin) != 1 or content.count(end) != 1 or content.index(begin) > content.index(end):
+        raise DatasheetError(f"{document}: needs one '{begin}' line before one '{end}' line")
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    document.write_text(f"{head}{begin}\n{text}{end}{tail}")
+    print(f"filled {key} in {shown(document)}")
+
+
+def source_of_tree():
+    """The commit that the run was made on, and whether the tree differed from it."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"cannot name the commit: {error}") from None
+    return f"commit {commit}"
+
+
+def compliance_range(curve, supply, tolerance=0.01):
+    """Pin voltages over which the current stays within tolerance of its value at VDD/2."""
+    pins, currents = curve["pin_v"], curve["current_ua"]
+    if not pins[0] <= supply / 2 <= pins[-1]:
+        raise DatasheetError(f"the pin sweep {pins[0]:g} to {pins[-1]:g} V misses VDD/2 = {supply / 2:g} V")
+    middle = min(range(len(pins)), key=lambda index: abs(pins[index] - supply / 2))
+    reference = currents[middle]
+    low = high = middle
+    while low > 0 and abs(currents[low - 1] - reference) <= tolerance * abs(reference):
+        low -= 1
+    while high < len(pins) - 1 and abs(currents[high + 1] - reference) <= tolerance * abs(reference):
+        high += 1
+    return pins[low], pins[high], reference
+
+
+def compliance_table(curves, supplies, source):
+    lines = [f"From {source}.", "",
+             "| Output | Corner | Current at VDD/2 (uA) | Pin range within 1% (V) | Headroom to VDD or VSS (V) |",
+             "|---|---|---|---|---|"]
+    for name in OUTPUTS:
+        for corner, outputs in curves.items():
+            low, high, reference = compliance_range(outputs[name], supplies[corner])
+            headroom = supplies[corner] - high if name.startswith("isrc") else low
+            lines.append(f"| {LABELS[name]} | {corner} ({supplies[corner]:g} V) | {reference:.4g} | "
+                         f"{low:.2f} to {high:.2f} | {headroom:.2f} |")
+    return "\n".join(lines) + "\n"
 
 
 # Characteristics table
@@ -271,24 +395,23 @@ def number(value):
 
 def characteristics_table(values, source):
     lines = [
-        "# Electrical characteristics of sitter_bias",
-        "",
         f"From {source}. Min and max are over the corners listed, typ is at tt (1.8 V, 27 C); "
         "where tt gives one value for each output, typ is the worst of them.",
         "",
-        "| Parameter | Conditions | Min | Typ | Max | Unit | Corners |",
-        "|---|---|---|---|---|---|---|",
+        "| Parameter | Conditions | Min | Typ | Max | Unit | Corners | Netlist |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     missing = []
     for item in CHARACTERISTICS:
         figures = characteristic(values, item)
         if figures is None:
             missing.append(item.spread)
-            lines.append(f"| {item.label} | {item.conditions} | not measured | | | | |")
+            lines.append(f"| {item.label} | {item.conditions} | not measured | | | | | |")
             continue
         corners = "all five" if len(figures["corners"]) == len(CORNERS) else ", ".join(figures["corners"])
         lines.append(f"| {item.label} | {item.conditions} | {number(figures['min'])} | "
-                     f"{number(figures['typ'])} | {number(figures['max'])} | {figures['unit']} | {corners} |")
+                     f"{number(figures['typ'])} | {number(figures['max'])} | {figures['unit']} | {corners} | "
+                     f"{item.netlist} |")
     return "\n".join(lines) + "\n", missing
 
 
@@ -413,7 +536,11 @@ def make_startup(args):
         bench = simulate(args.signoff, SIGNOFF_CONFIG, "model", CORNERS, RUNS / "model")
         folders = {corner: run_folder(bench / corner) for corner in CORNERS}
     curves = {corner: read_startup(folder) for corner, folder in folders.items()}
+    parameters = {corner: read_model_parameters(folder) for corner, folder in folders.items()}
     draw_startup(curves, args.pictures / "datasheet_startup.png")
+    source = (f"the model bench, `signoff sim {SIGNOFF_CONFIG} model` at each corner on {args.tree}, "
+              "extracted blocks")
+    fill(args.document, "model_parameters", model_table(parameters, source))
 
 
 def make_temperature(args):
@@ -439,15 +566,23 @@ def make_compliance(args):
     bench = simulate(args.signoff, CONFIG, "compliance", COMPLIANCE_CORNERS, RUNS / "compliance")
     curves = {corner: read_compliance(run_folder(bench / corner)) for corner in COMPLIANCE_CORNERS}
     draw_compliance(curves, args.pictures / "datasheet_compliance.png")
+    source = f"`signoff sim {CONFIG} compliance` on {args.tree}, extracted blocks"
+    fill(args.document, "compliance", compliance_table(curves, corner_supplies(), source))
+
+
+def make_power_cycle(args):
+    bench = simulate(args.signoff, CONFIG, "power_cycle", CYCLE_CORNERS, RUNS / "power_cycle")
+    times = {corner: read_power_cycle(run_folder(bench / corner)) for corner in CYCLE_CORNERS}
+    source = f"`signoff sim {CONFIG} power_cycle` on {args.tree}, extracted blocks"
+    fill(args.document, "power_cycle", power_cycle_table(times, source))
 
 
 def make_characteristics(args):
-    text, missing = characteristics_table(read_values(args.values), shown(args.values))
+    source = f"`signoff run {SIGNOFF_CONFIG}` ({shown(args.values)}) on {args.tree}"
+    text, missing = characteristics_table(read_values(args.values), source)
     for row in missing:
         note(f"row {row} has no value in {shown(args.values)}; the table says not measured")
-    TABLE.parent.mkdir(parents=True, exist_ok=True)
-    TABLE.write_text(text)
-    print(f"wrote {shown(TABLE)}")
+    fill(args.document, "characteristics", text)
 
 
 PARTS = {
@@ -455,6 +590,7 @@ PARTS = {
     "temperature": make_temperature,
     "noise": make_noise,
     "compliance": make_compliance,
+    "power_cycle": make_power_cycle,
     "characteristics": make_characteristics,
 }
 
@@ -468,9 +604,18 @@ def main(argv=None):
                         help="read the start-up curves from these corner folders instead of simulating")
     parser.add_argument("--values", type=Path, default=VALUES, help="a sign-off run's spec/values.csv")
     parser.add_argument("--pictures", type=Path, default=PICTURES, help="folder for the PNGs")
+    parser.add_argument("--document", type=Path, default=DOCUMENT, help="datasheet whose tables are filled in")
     args = parser.parse_args(argv)
     args.values = args.values.resolve()
     args.pictures = args.pictures.resolve()
+    args.document = args.document.resolve()
+
+    # Name the tree before any part is filled in, which makes it differ from its commit
+    try:
+        args.tree = source_of_tree()
+    except DatasheetError as error:
+        note(f"error: {error}")
+        return 1
     unknown = [part for part in args.parts if part not in PARTS]
     if unknown:
         parser.error(f"unknown part {', '.join(unknown)}; choose from {', '.join(PARTS)}")
