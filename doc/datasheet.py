@@ -32,6 +32,7 @@ CYCLE_CORNERS = ("tt", "ss_cold", "ff_hot")
 CYCLE_CASES = (("cycle_2u", 2), ("cycle_10u", 10), ("cycle_50u", 50))
 CORES = 3
 
+STARTUP_SPAN_US = (-5, 120)
 SETTLE_SPAN = 10e-6
 SETTLE_TOLERANCE = 1e-3
 NOISE_BAND = (10e3, 1e6)
@@ -457,6 +458,7 @@ def draw_startup(curves, path):
             axis.plot(runs["macro"]["time_us"], runs["macro"][name], color=colour, label=corner)
             axis.plot(runs["model"]["time_us"], runs["model"][name], color=colour, linestyle="--")
         axis.set_title(LABELS[name])
+        axis.set_xlim(*STARTUP_SPAN_US)
         axis.set_xlabel("Time after the PWD release (us)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("Output current (uA)")
