@@ -11,8 +11,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (OUTPUTS, MeasureError, format_line, interpolate, reach_instant,  # noqa: E402
-                     read_pairs, read_waveform, measure_startup, note, window_mean)
+from measure import (LIVE_MAX, LIVE_MIN, OUTPUTS, MeasureError, format_line,  # noqa: E402
+                     interpolate, measure_startup, note, reach_instant, read_pairs, read_waveform,
+                     window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -254,11 +255,11 @@ def output_parameters(wave, vsg_final):
     for kind, names in (("SRC", ("isrc0", "isrc1")), ("SNK", ("isnk0", "isnk1"))):
         currents = [sum(values) / len(values) for values in zip(*(wave.columns[name] for name in names))]
         nominal = window_mean(wave.scale, currents, *settled)
-        if not 0.5e-6 <= nominal <= 2e-6:
+        if not LIVE_MIN <= nominal <= LIVE_MAX:
             raise MeasureError(f"{wave.path}: {kind.lower()} current {nominal * 1e6:g} uA at the settled drive is off its range")
         sweep = [(v, i) for v, i in zip(wave.columns["vsg"][first:last], currents[first:last])
                  if FIT_RANGE[0] * nominal <= i <= FIT_RANGE[1] * nominal]
-        fit = fit_characteristic(*zip(*sweep)) if sweep else fit_characteristic([], [])
+        fit = fit_characteristic([v for v, _ in sweep], [i for _, i in sweep])
         line = ((window_mean(wave.scale, currents, *high) - window_mean(wave.scale, currents, *low))
                 / nominal / (supplies[1] - supplies[0]))
         parameters.update({f"{kind}_{key}": value for key, value in fit.items()})

@@ -44,7 +44,7 @@ column names the bench, row or test of this project that covers the case.
        constants, where the transistors need 7 to 8, and its start-up is 30 to 45% short.
      - The model moves PBIAS_F as a voltage and maps it to current through the output devices'
        characteristic.
-     - ``model_startup`` (open: the model is not built yet)
+     - ``model_startup``, met at every corner within 0.91%; the model's testbench
    * - 5
      - high
      - A keeper rated at ff, -40 C carries 13 to 18 nA at ff, 125 C once the loop runs, and a
@@ -96,7 +96,7 @@ column names the bench, row or test of this project that covers the case.
      - A second configuration of kind analog cannot include the limits of kind models, so its lock
        check fails without a locked file of its own.
      - The drawn macro's configuration gets its own locked limits when the layout work starts.
-     - the lock check of that configuration (not built yet)
+     - the lock checks of ``sitter_bias_blocks`` and ``sitter_bias_macro``
    * - 13
      - high
      - The PBIAS replica's NMOS sink was not cascoded. In weak inversion its output conductance moves

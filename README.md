@@ -49,7 +49,7 @@ project's own.
 | Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3914 | % | ss_cold, sigma of 30 samples | met, extracted |
 | Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.5174 | % | ss_cold, sigma of 30 samples | met, extracted |
 | Supply current with PWD low | at most 12 | 9.0937 | uA | tt | met, extracted |
-| Model start-up time against the transistors' after the PWD release | at most 20 | - | % | - | not measured, no model yet |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.9061 | % | ss_cold | met, model against extracted |
 | Supply current with PWD high | at most 20 | 14.169 | nA | ff_hot | met, extracted (stretch) |
 | Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met, extracted (stretch) |
 | Output current with bias_core extracted (blocks configuration) | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
@@ -66,13 +66,33 @@ project's own.
 
 Every block and the macro are clean in DRC (the kit's KLayout deck and Magic's full rules) and
 match their netlists in LVS. The planted faults are caught: the threshold device's gate tied to
-VSS fails the start-up current, and a missing pin in the macro's wiring fails LVS.
+VSS fails the start-up current, a filter resistor ten times too large fails the start-up time
+after the PWD release, and a missing pin in the macro's wiring fails LVS.
 
 Open items, with their reasons, are listed in `signoff/pending`. The row without the start-up is
 missed only at 125 C, where leakage starts the loop by itself. The note Self-start without the
 start-up at 125 C gives the analysis and six recorded attempts, none of which met it. The shortest
 bench of each block was also run once at the corner crossings that the five corners leave out, and
 with a 10 ms ramp; every row held there (Corner crossings, in `doc/`).
+
+## Model and datasheet
+
+`model/sitter_bias.sv` is a real-number, timed SystemVerilog model of the macro, with VDD and PWD
+as inputs and the four output currents as reals. It waits the loop's delay after PWD falls or VDD
+passes the level at which the loop starts, moves the gate drive VDD - PBIAS_F at the replica's
+slew rate and then along the filter's exponential, and maps the drive to each output through an
+EKV fit of its mirror, scaled by the output's supply sensitivity. Its testbench,
+`model/sitter_bias_tb.sv`, checks zero current in power-down, the delay and final current of a
+release, a supply step, a brown-out and an unknown PWD in Icarus, and fails on any unknown or
+wrong output; the unit tests run it, and also run it on three planted bugs that it must catch.
+
+The model bench (`benches/model.py`, the `model` bench of `signoff/sitter_bias.toml`)
+characterises the extracted blocks at each sign-off corner, writes the model's parameters, runs
+the model in Icarus on the PWD release of the start-up bench, simulates the whole macro on the same
+release and prints both start-up times. The datasheet, `doc/datasheet.md`, gives the electrical
+characteristics, the main curves, the model's parameters at each corner and the integrator's
+notes. `make datasheet` runs a fresh sign-off and `doc/datasheet.py`, which simulates every curve
+through `signoff sim` and fills in the datasheet's tables, each naming its run.
 
 ## Layout
 
@@ -114,6 +134,7 @@ make layout           # the four blocks and the macro, as GDS in build/layout
 make wires            # the wire loads between the blocks, from the macro's extraction
 make picture          # doc/sitter_bias_layout.png, through KLayout's Python module ($PYTHON_EXE)
 make crossings        # the corner crossings, outside CI
+make datasheet        # a fresh sign-off, then the datasheet's curves and tables, outside CI
 ```
 
 `.ci/run` installs the Debian packages the flow calls, checks that the simulator, Magic, Netgen,
@@ -141,5 +162,6 @@ whole macro extracted flat, and its area).
 | `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
-| `tests/` | unit tests of the measurements and the wire loads, their input cases, and the planted faults |
-| `doc/` | the design review table, the notes on design failures, the corner crossings and the layout picture with its script |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench, and the PWD release that the model bench runs |
+| `tests/` | unit tests of the measurements, the model and its bench, the wire loads and the datasheet's generator, their input cases, and the planted faults |
+| `doc/` | the datasheet with its curves and their generator, the design review table, the notes on design failures, the corner crossings and the layout picture with its script |
