@@ -1,12 +1,10 @@
 // sitter_bias: real-number, timed model of the 1 uA bias generator.
 //
-// The loop runs while PWD is low and VDD is above the level at which it starts. It reaches its
-// operating point a loop delay after it is enabled, and from then on the replica pulls PBIAS_F
-// down through the filter: at a limited slew rate first, then along an exponential with the
-// filter's time constant. We keep the state as the gate drive VDD - PBIAS_F of the output
-// sources, since the filter capacitor sits between PBIAS_F and VDD and holds that drive across a
-// supply step, and map it to each output current through the output devices' characteristic.
-// Unknown inputs give NaN outputs.
+// A loop delay after PWD falls, or after VDD passes the loop's start level, the replica pulls
+// PBIAS_F down through the filter, first at a limited slew rate and then along the filter's
+// exponential. We keep the gate drive VDD - PBIAS_F as the state, since the filter capacitor to
+// VDD holds it across a supply step, and map it to each output through its mirror's
+// characteristic. Unknown inputs give NaN outputs.
 
 `timescale 1ns / 1ps
 
