@@ -26,9 +26,9 @@ sources and two cascoded sinks deliver 1 uA each.
 
 Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
 between the blocks taken from the extraction of the whole macro. The figures come from the
-sign-off's own tables of the runs `signoff run signoff/sitter_bias.toml`,
-`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 4133b89 (verdicts
-SIGNOFF OPEN, PASS and PASS). Each worst value is over the five corners (tt; ss, 1.62 V at -40 C
+sign-off's own tables of the runs `signoff run --release` of `signoff/sitter_bias.toml`,
+`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit a5d559a. Their
+tables are the same as those of the ordinary runs, whose verdicts are SIGNOFF OPEN, PASS and PASS. Each worst value is over the five corners (tt; ss, 1.62 V at -40 C
 and 125 C; ff, 1.98 V at -40 C and 125 C) unless the row names fewer. The last four rows are the
 project's own.
 
@@ -74,6 +74,12 @@ missed only at 125 C, where leakage starts the loop by itself. The note Self-sta
 start-up at 125 C gives the analysis and six recorded attempts, none of which met it. The shortest
 bench of each block was also run once at the corner crossings that the five corners leave out, and
 with a 10 ms ramp; every row held there (Corner crossings, in `doc/`).
+
+The release bars were run once on each configuration, on commit a5d559a. `sitter_bias_blocks` and
+`sitter_bias_macro` end SIGNOFF PASS. `sitter_bias` ends SIGNOFF FAIL, and its only failed item is
+the row without the start-up: at a release no row may stand open, and the key that would let a
+row shown out of reach stand there (`out_of_reach`, with the attempts' records) belongs in the
+locked limits, which the project does not edit. That row alone keeps the release open.
 
 ## Model and datasheet
 
