@@ -542,6 +542,7 @@ def make_startup(args):
     draw_startup(curves, args.pictures / "datasheet_startup.png")
     source = (f"the model bench, `signoff sim {SIGNOFF_CONFIG} model` at each corner on {args.tree}, "
               "extracted blocks")
+    fill(args.document, "startup_run", f"Drawn from {source}, and from the model.\n")
     fill(args.document, "model_parameters", model_table(parameters, source))
 
 
@@ -556,12 +557,15 @@ def make_temperature(args):
     supplies = corner_supplies()
     draw_temperature(currents, {process: supplies[corner] for process, corner in TEMPERATURE_CORNERS.items()},
                      args.pictures / "datasheet_temperature.png")
+    fill(args.document, "temperature_run",
+         f"Drawn from `signoff sim {CONFIG} temperature --at temp=...` on {args.tree}, extracted blocks.\n")
 
 
 def make_noise(args):
     bench = simulate(args.signoff, CONFIG, "noise", NOISE_CORNERS, RUNS / "noise")
     spectra = {corner: read_noise(run_folder(bench / corner)) for corner in NOISE_CORNERS}
     draw_noise(spectra, args.pictures / "datasheet_noise.png")
+    fill(args.document, "noise_run", f"Drawn from `signoff sim {CONFIG} noise` on {args.tree}, extracted blocks.\n")
 
 
 def make_compliance(args):
