@@ -58,48 +58,81 @@ Attempts
 --------
 
 None of the six changes below met the row at ff_hot, so none is kept in the design. The row stays
-unmet at ff_hot and ss_hot, with 143% as the design's figure and 120% as the best attempt's.
+unmet at ff_hot and ss_hot, with 143.9% (extracted) as the design's figure and 120.1% as the best
+attempt's. Each attempt has a record of its own under ``doc/attempts/stuck_without_startup/``, one
+file an attempt, with its change as a diff against the cells, the command that ran it and its figure
+at each corner as printed. The records are what the sign-off reads (the row's ``out_of_reach``). The
+figures below are from those records: the stuck bench on the schematic netlists with no mismatch,
+in a copy of the project at commit ae8007d with the change applied. The same command on the cells
+as they are gives 0.052, 0.041, 143.4, 106.9 and 0.042% at tt, ss_cold, ff_hot, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
 
    * - #
      - Change
+     - tt
+     - ss_cold
      - ff_hot
      - ss_hot
-     - Other effects seen
+     - ff_cold
    * - 1
      - K-side cascode ``xmnc1`` w = 10 to w = 5 um (half its leakage)
+     - 0.052%
+     - 0.041%
      - 142.9%
-     - 18.2%
-     - leakage from PCORE 0.15 nA at ff_hot; less drain voltage for the K side
+     - 67.9%
+     - 0.042%
    * - 2
      - the nine pair units from w = 10, l = 4 to w = 20, l = 8 um (same W/L, NBIAS 3.4 pF)
-     - 120.0%
-     - 0.08%
-     - output current 16% lower at ff_hot and 30% lower at ss_hot, so iout_typical needs a new
-       resistor; 1,080 um^2 more area
+     - 0.052%
+     - 0.041%
+     - 120.1%
+     - 0.077%
+     - 0.042%
    * - 3
      - K-side cascode ``xmnc1`` l = 2 to l = 4 um
+     - 0.052%
+     - 0.041%
      - 143.0%
-     - 5.6%
-     - leakage from PCORE 0.20 nA at ff_hot
+     - 47.1%
+     - 0.042%
    * - 4
      - K-side cascode ``xmnc1`` w = 10 to w = 2 um
+     - 0.052%
+     - 0.041%
      - 141.6%
-     - 0.08%
-     - K-side drain voltage 58 mV at ss_cold, below four thermal voltages
+     - 0.077%
+     - 0.042%
    * - 5
      - regular-threshold PMOS cascodes and VCASP diode (``pfet_01v8`` for ``xmpc1``, ``xmpc2``,
        ``xmvp1``, ``xmsc0``, ``xmsc1``, ``xmfc``)
-     - 139.9%
-     - 0.08%
-     - leakage into NBIAS 0.036 nA at ff_hot; xmp1 keeps 154 mV at ss_cold; line 2.1 %/V at ss_cold
+     - 0.052%
+     - 0.041%
+     - 141.1%
+     - 0.090%
+     - 0.042%
    * - 6
      - attempts 1 and 2 together, with the core resistor cut to six segments to restore 1 uA
-     - 166.1%
-     - 0.08%
-     - 1.08 uA at tt, process spread 1.26 uA at ff, 27 C
+     - 0.052%
+     - 0.041%
+     - 166.4%
+     - 0.077%
+     - 0.042%
+
+Other effects were seen in the first runs of these attempts, which left no command or figures at
+the other corners. Attempt 1 gave 0.15 nA of leakage from PCORE at ff_hot and less drain voltage
+for the K side. Attempt 2 lowered the output current by 16% at ff_hot and 30% at ss_hot, so
+iout_typical would need a new resistor, and added 1,080 um^2. Attempt 3 gave 0.20 nA of leakage from
+PCORE at ff_hot. Attempt 4 left the K side 58 mV of drain voltage at ss_cold, below four thermal
+voltages. Attempt 5 cut the leakage into NBIAS to 0.036 nA at ff_hot, left xmp1 154 mV at ss_cold
+and gave 2.1 %/V of line regulation at ss_cold. Attempt 6 gave 1.08 uA at tt and a process spread
+of 1.26 uA at ff, 27 C.
+
+Those first runs gave figures that differ from the records in three places: 18.2% for attempt 1
+and 5.6% for attempt 3 at ss_hot, and 139.9% for attempt 5 at ff_hot. Their command was not kept,
+so the netlists they ran cannot be told apart from the records' now. The records hold the reruns,
+and the conclusions do not change, since both rerun figures at ss_hot are still misses.
 
 Attempts 2, 4, 5 and 6 hold the row at ss_hot, but each costs another row or margin (the output
 current, the K side's headroom or xmp1's), and none helps where the row is worst. Attempt 6 shows

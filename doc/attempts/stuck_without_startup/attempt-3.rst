@@ -1,0 +1,83 @@
+Attempt 3: K-side cascode at twice the length
+=============================================
+
+A record of one attempt on the row ``stuck_without_startup`` (largest output current within
+100 us of the 1.62 V crossing with bias_startup left out, at most 1% of 1 uA). The analysis is in
+the note Self-start without the start-up at 125 C.
+
+Change
+------
+
+The K-side cascode ``xmnc1`` goes from l = 2 to l = 4 um, to cut its drain-induced leakage from
+PCORE.
+
+The change as a unified diff against the cells at commit 210efd6 (the cells are the same at
+ae8007d):
+
+.. code-block:: diff
+
+   --- a/cells/bias_core.spice
+   +++ b/cells/bias_core.spice
+   @@ -17,7 +17,7 @@
+    xmpc2 NBIAS VCASP p2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of xmpc1
+    
+    * NMOS cascode on the K side only
+   -xmnc1 PCORE VCASN n2 VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ l = 2 for low DIBL, PCORE swings with VDD
+   +xmnc1 PCORE VCASN n2 VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ l = 2 for low DIBL, PCORE swings with VDD
+    
+    * weak-inversion pair, K = 8
+    xm1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ plain diode, so NBIAS is held down while the loop is dead
+
+Command
+-------
+
+The stuck bench on the schematic netlists with no mismatch, at each corner, in a copy of the
+project at commit ae8007d with the diff above saved as its patch:
+
+.. code-block:: sh
+
+   mkdir copy && git archive ae8007d | tar -x -C copy && cd copy
+   patch -p1 < attempt-3.patch
+   for corner in tt ss_cold ff_hot ss_hot ff_cold; do
+     signoff sim signoff/sitter_bias.toml stuck --schematic --samples 0 --corner $corner
+   done
+
+Figure at each corner
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``stuck.iout_pct`` (%)
+   * - tt
+     - 0.051857
+   * - ss_cold
+     - 0.041102
+   * - ff_hot
+     - 143.03
+   * - ss_hot
+     - 47.109
+   * - ff_cold
+     - 0.041677
+
+As printed:
+
+.. code-block:: text
+
+   patching file cells/bias_core.spice
+   stuck tt: iout_pct=0.051857, iout_ua=1.0454e-06..2.4721e-06
+   row stuck_without_startup, met on the schematic: 0.0518571 % (at most 1) at tt
+   Not a sign-off. Schematic of bias_core, bias_filter, bias_outputs; runs in build/signoff/sitter_bias.sim.stuck/spec
+   stuck ss_cold: iout_pct=0.041102, iout_ua=7.8501e-07..1.3254e-06
+   row stuck_without_startup, met on the schematic: 0.0411019 % (at most 1) at ss_cold
+   Not a sign-off. Schematic of bias_core, bias_filter, bias_outputs; runs in build/signoff/sitter_bias.sim.stuck/spec
+   stuck ff_hot: iout_pct=143.03, iout_ua=1.43..1.4303
+   row stuck_without_startup, missed on the schematic: 143.028 % (at most 1) at ff_hot
+   Not a sign-off. Schematic of bias_core, bias_filter, bias_outputs; runs in build/signoff/sitter_bias.sim.stuck/spec
+   stuck ss_hot: iout_pct=47.109, iout_ua=1.1113..1.1129
+   row stuck_without_startup, missed on the schematic: 47.1087 % (at most 1) at ss_hot
+   Not a sign-off. Schematic of bias_core, bias_filter, bias_outputs; runs in build/signoff/sitter_bias.sim.stuck/spec
+   stuck ff_cold: iout_pct=0.041677, iout_ua=9.0806e-07..1.0527e-06
+   row stuck_without_startup, met on the schematic: 0.0416772 % (at most 1) at ff_cold
+   Not a sign-off. Schematic of bias_core, bias_filter, bias_outputs; runs in build/signoff/sitter_bias.sim.stuck/spec
