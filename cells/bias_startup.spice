@@ -54,4 +54,10 @@ xkr12 k11 k12 VSS VDD bias_keeper_row
 xkr13 k12 k13 VSS VDD bias_keeper_row
 xkr14 k13 CTRL VSS VDD bias_keeper_row
 
+* bypass from the first row to CTRL while the stack charges
+* A stack that is not charged yet passes no current to CTRL for hundreds of microseconds. k1
+* charges within a few, ahead of k2, so this device lifts CTRL meanwhile; once the stack is
+* charged k1 sits only millivolts above k2 and it is off.
+xkf CTRL k2 k1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ leaks pA once the stack is charged
+
 .ends bias_startup
