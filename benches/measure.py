@@ -19,6 +19,7 @@ FILTER_TOLERANCE = 1e-3
 LOOP_FRACTION = 0.9
 RISE_FRACTION = 0.5
 NOISE_FREQUENCY = 100e3
+SUPPLY_FREQUENCIES = ((1e3, "1khz"), (100e3, "100khz"))
 UNIT_CURRENT = 1e-6
 
 PAIR = re.compile(r"\s*([^\s=]+)\s*=\s*(\S+)\s*")
@@ -384,6 +385,28 @@ def measure_noise(folder, case):
     return lines + iout_lines(currents)
 
 
+def read_supply_rejection(folder, case):
+    """Operating-point currents, and each output's change in A per volt of VDD against frequency."""
+    currents = read_pairs(folder / f"{case}.op", OUTPUTS)
+    wave = read_waveform(folder / f"{case}.txt", "frequency", OUTPUTS)
+    return currents, wave
+
+
+def supply_change_at(wave, name, frequency):
+    return loglog_at(wave.path, wave.scale, wave.columns[name], frequency)
+
+
+def measure_supply_rejection(folder, case):
+    currents, wave = read_supply_rejection(folder, case)
+    working = live(currents, f"the operating point in {folder / f'{case}.op'}")
+    lines = []
+    for frequency, label in SUPPLY_FREQUENCIES:
+        for name in OUTPUTS:
+            change = supply_change_at(wave, name, frequency) * 1e9 if working else math.nan
+            lines.append((f"supply_{label}_na_per_v", change))
+    return lines + iout_lines(currents)
+
+
 MEASURES = {
     "startup": measure_startup,
     "stuck": measure_stuck,
@@ -392,6 +415,7 @@ MEASURES = {
     "line": measure_line,
     "match": measure_match,
     "noise": measure_noise,
+    "supply_rejection": measure_supply_rejection,
 }
 
 

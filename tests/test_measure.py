@@ -342,6 +342,53 @@ def test_noise_spectrum_must_reach_100khz(tmp_path):
     assert "case_isrc0.txt" in result.stderr
 
 
+def rejection_case(folder, scales, currents=(1.0 * UA, 1.1 * UA, 0.9 * UA, 1.2 * UA)):
+    # square-root rise: scale nA/V at 1 kHz, ten times that at 100 kHz
+    frequencies = [10 * 10 ** (index / 7 + 0.01) for index in range(43)]
+    columns = {"frequency": frequencies}
+    columns.update({name: [scale * NA * math.sqrt(f / 1e3) for f in frequencies]
+                    for name, scale in zip(OUTPUTS, scales)})
+    write_table(folder / "case.txt", columns)
+    write_pairs(folder / "case.op", **dict(zip(OUTPUTS, currents)))
+
+
+def test_supply_change_at_1khz_and_100khz(tmp_path):
+    rejection_case(tmp_path, [8.0, 9.0, 12.0, 16.0])
+    lines = measure.measure_supply_rejection(tmp_path, "case")
+    assert values(lines, "supply_1khz_na_per_v") == pytest.approx([8.0, 9.0, 12.0, 16.0], rel=1e-6)
+    assert values(lines, "supply_100khz_na_per_v") == pytest.approx([80.0, 90.0, 120.0, 160.0], rel=1e-6)
+    assert values(lines, "iout_ua") == pytest.approx([1.0, 1.1, 0.9, 1.2])
+
+
+@pytest.mark.parametrize("current", [0.3 * UA, 2.5 * UA])
+def test_supply_change_with_dead_operating_point_prints_nan(tmp_path, current):
+    rejection_case(tmp_path, [8.0] * 4, currents=(1.0 * UA, 1.0 * UA, current, 1.0 * UA))
+    lines = measure.measure_supply_rejection(tmp_path, "case")
+    assert all(math.isnan(value) for name, value in lines if name.startswith("supply_"))
+    assert len([name for name, _ in lines if name.startswith("supply_")]) == 8
+    assert values(lines, "iout_ua")[2] == pytest.approx(current / UA)
+
+
+def test_supply_sweep_must_reach_100khz(tmp_path):
+    rejection_case(tmp_path, [8.0] * 4)
+    text = (tmp_path / "case.txt").read_text().splitlines()
+    (tmp_path / "case.txt").write_text("\n".join(text[:26]) + "\n")
+    result = run_cli("supply_rejection", "case", "--dir", str(tmp_path))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "outside the spectrum" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["case.op", "case.txt"])
+def test_supply_change_missing_file_fails(tmp_path, name):
+    rejection_case(tmp_path, [8.0] * 4)
+    (tmp_path / name).unlink()
+    result = run_cli("supply_rejection", "case", "--dir", str(tmp_path))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+
+
 # Command line and garbled inputs
 
 def test_cli_prints_name_value_lines(tmp_path):
