@@ -13,8 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (LIVE_MAX, LIVE_MIN, NOISE_FREQUENCY, OUTPUTS, MeasureError,  # noqa: E402
-                     loglog_at, read_pairs, read_waveform)
+from measure import (LIVE_MAX, LIVE_MIN, NOISE_FREQUENCY, OUTPUTS, SUPPLY_FREQUENCIES,  # noqa: E402
+                     MeasureError, loglog_at, read_pairs, read_supply_rejection, read_waveform,
+                     supply_change_at)
 
 CONFIG = "doc/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/sitter_bias.toml"
@@ -36,6 +37,8 @@ STARTUP_SPAN_US = (-5, 120)
 SETTLE_SPAN = 10e-6
 SETTLE_TOLERANCE = 1e-3
 NOISE_BAND = (10e3, 1e6)
+SUPPLY_BAND = (10.0, 10e6)
+PERCENT_OF_1UA = 10.0
 NOISE_LIMIT_PA = 2.0
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -89,10 +92,10 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def simulate(signoff, config, bench, corners, out, at=None):
+def simulate(signoff, config, bench, corners, out, at=None, jobs=CORES):
     """Run one bench at these corners into its own folder, which signoff sim empties first."""
     command = [signoff, "sim", config, bench, "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(CORES), "--out", str(shown(out))]
+               "-j", str(jobs), "--out", str(shown(out))]
     if at:
         command += ["--at", at]
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -188,15 +191,18 @@ def settled_currents(path):
     return final
 
 
-def read_noise(folder):
-    """Noise density of each output in pA/rtHz, with its value at 100 kHz."""
-    path = folder / "noise.op"
-    currents = read_pairs(path, OUTPUTS)
+def require_live(path, currents):
     for name in OUTPUTS:
         if not LIVE_MIN <= currents[name] <= LIVE_MAX:
             raise DatasheetError(
                 f"{path}: {name} at {currents[name] * 1e6:.4g} uA in the operating point is outside "
                 f"{LIVE_MIN * 1e6:g} to {LIVE_MAX * 1e6:g} uA, so the loop did not start")
+
+
+def read_noise(folder):
+    """Noise density of each output in pA/rtHz, with its value at 100 kHz."""
+    path = folder / "noise.op"
+    require_live(path, read_pairs(path, OUTPUTS))
 
     spectra = {}
     for name in OUTPUTS:
@@ -212,6 +218,25 @@ def read_noise(folder):
             "marked_pa": loglog_at(wave.path, wave.scale, density, NOISE_FREQUENCY) * 1e12,
         }
     return spectra
+
+
+def read_supply_response(folder):
+    """Each output's change per volt of VDD in nA/V over the sweep, and at the marked frequencies."""
+    currents, wave = read_supply_rejection(folder, "supply_rejection")
+    require_live(folder / "supply_rejection.op", currents)
+    if not wave.scale[0] <= SUPPLY_BAND[0] * 1.001 or not wave.end >= SUPPLY_BAND[1] * 0.999:
+        raise DatasheetError(
+            f"{wave.path}: sweep spans {wave.scale[0]:g} to {wave.end:g} Hz, "
+            f"not {SUPPLY_BAND[0]:g} to {SUPPLY_BAND[1]:g} Hz")
+
+    outputs = {}
+    for name in OUTPUTS:
+        outputs[name] = {
+            "na_per_v": [value * 1e9 for value in wave.columns[name]],
+            "marked": {frequency: supply_change_at(wave, name, frequency) * 1e9
+                       for frequency, _ in SUPPLY_FREQUENCIES},
+        }
+    return {"frequency": wave.scale, "outputs": outputs}
 
 
 def read_compliance(folder):
@@ -257,6 +282,20 @@ def power_cycle_table(times, source):
              "|---|" + "---|" * len(corners)]
     for case, off in CYCLE_CASES:
         lines.append(f"| {off} us | " + " | ".join(f"{times[corner][case]:.1f} us" for corner in corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def supply_rejection_table(responses, source):
+    corners = list(responses)
+    lines = [f"From {source}. Each figure is the change of the output current per volt of VDD, in nA/V "
+             "(10 nA/V is 1 %/V of 1 uA).", "",
+             "| Output | Frequency | " + " | ".join(corners) + " |",
+             "|---|---|" + "---|" * len(corners)]
+    for name in OUTPUTS:
+        for frequency, _ in SUPPLY_FREQUENCIES:
+            values = " | ".join(f"{responses[corner]['outputs'][name]['marked'][frequency]:.3g}"
+                                for corner in corners)
+            lines.append(f"| {LABELS[name]} | {frequency / 1e3:g} kHz | {values} |")
     return "\n".join(lines) + "\n"
 
 
@@ -529,13 +568,43 @@ def draw_compliance(curves, path):
     save(plt, figure, path)
 
 
+def draw_supply_rejection(responses, path):
+    from matplotlib.ticker import EngFormatter, FormatStrFormatter, NullFormatter
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, names, title in zip(axes, (OUTPUTS[:2], OUTPUTS[2:]), ("Sources", "Sinks")):
+        for index, (corner, response) in enumerate(responses.items()):
+            for name in names:
+                axis.loglog(response["frequency"], response["outputs"][name]["na_per_v"], color=f"C{index}",
+                            **LOOKS[name], label=corner if name in ("isrc1", "isnk1") else None)
+        for frequency, _ in SUPPLY_FREQUENCIES:
+            axis.axvline(frequency, color="grey", linewidth=0.8)
+        axis.set_title(f"{title}, {LABELS[names[0]]} wide, {LABELS[names[1]]} narrow", fontsize="medium")
+        axis.set_xlim(*SUPPLY_BAND)
+        axis.xaxis.set_major_formatter(EngFormatter())
+        axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+        axis.yaxis.set_minor_formatter(NullFormatter())
+        axis.set_xlabel("Frequency (Hz)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("Output current change (nA/V)")
+    axes[0].legend(fontsize="small", loc="upper left")
+
+    percent = axes[1].secondary_yaxis("right", functions=(lambda value: value / PERCENT_OF_1UA,
+                                                          lambda value: value * PERCENT_OF_1UA))
+    percent.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    percent.yaxis.set_minor_formatter(NullFormatter())
+    percent.set_ylabel("%/V of 1 uA")
+    figure.suptitle(f"Output current change per volt of VDD, {', '.join(responses)}")
+    save(plt, figure, path)
+
+
 # Parts
 
 def make_startup(args):
     if args.model_runs is not None:
         folders = {corner: run_folder(args.model_runs / corner) for corner in CORNERS}
     else:
-        bench = simulate(args.signoff, SIGNOFF_CONFIG, "model", CORNERS, RUNS / "model")
+        bench = simulate(args.signoff, SIGNOFF_CONFIG, "model", CORNERS, RUNS / "model", jobs=args.jobs)
         folders = {corner: run_folder(bench / corner) for corner in CORNERS}
     curves = {corner: read_startup(folder) for corner, folder in folders.items()}
     parameters = {corner: read_model_parameters(folder) for corner, folder in folders.items()}
@@ -549,7 +618,8 @@ def make_startup(args):
 def make_temperature(args):
     corners = list(TEMPERATURE_CORNERS.values())
     sweep = ",".join(str(temperature) for temperature in TEMPERATURES)
-    bench = simulate(args.signoff, CONFIG, "temperature", corners, RUNS / "temperature", at=f"temp={sweep}")
+    bench = simulate(args.signoff, CONFIG, "temperature", corners, RUNS / "temperature", at=f"temp={sweep}",
+                     jobs=args.jobs)
     currents = {}
     for process, corner in TEMPERATURE_CORNERS.items():
         currents[process] = [settled_currents(run_folder(bench / f"{corner}_temp_{temperature}")
@@ -562,14 +632,22 @@ def make_temperature(args):
 
 
 def make_noise(args):
-    bench = simulate(args.signoff, CONFIG, "noise", NOISE_CORNERS, RUNS / "noise")
+    bench = simulate(args.signoff, CONFIG, "noise", NOISE_CORNERS, RUNS / "noise", jobs=args.jobs)
     spectra = {corner: read_noise(run_folder(bench / corner)) for corner in NOISE_CORNERS}
     draw_noise(spectra, args.pictures / "datasheet_noise.png")
     fill(args.document, "noise_run", f"Drawn from `signoff sim {CONFIG} noise` on {args.tree}, extracted blocks.\n")
 
 
+def make_supply_rejection(args):
+    bench = simulate(args.signoff, CONFIG, "supply_rejection", CORNERS, RUNS / "supply_rejection", jobs=args.jobs)
+    responses = {corner: read_supply_response(run_folder(bench / corner)) for corner in CORNERS}
+    draw_supply_rejection(responses, args.pictures / "datasheet_supply_rejection.png")
+    source = f"`signoff sim {CONFIG} supply_rejection` on {args.tree}, extracted blocks"
+    fill(args.document, "supply_rejection", supply_rejection_table(responses, source))
+
+
 def make_compliance(args):
-    bench = simulate(args.signoff, CONFIG, "compliance", COMPLIANCE_CORNERS, RUNS / "compliance")
+    bench = simulate(args.signoff, CONFIG, "compliance", COMPLIANCE_CORNERS, RUNS / "compliance", jobs=args.jobs)
     curves = {corner: read_compliance(run_folder(bench / corner)) for corner in COMPLIANCE_CORNERS}
     draw_compliance(curves, args.pictures / "datasheet_compliance.png")
     source = f"`signoff sim {CONFIG} compliance` on {args.tree}, extracted blocks"
@@ -577,7 +655,7 @@ def make_compliance(args):
 
 
 def make_power_cycle(args):
-    bench = simulate(args.signoff, CONFIG, "power_cycle", CYCLE_CORNERS, RUNS / "power_cycle")
+    bench = simulate(args.signoff, CONFIG, "power_cycle", CYCLE_CORNERS, RUNS / "power_cycle", jobs=args.jobs)
     times = {corner: read_power_cycle(run_folder(bench / corner)) for corner in CYCLE_CORNERS}
     source = f"`signoff sim {CONFIG} power_cycle` on {args.tree}, extracted blocks"
     fill(args.document, "power_cycle", power_cycle_table(times, source))
@@ -595,6 +673,7 @@ PARTS = {
     "startup": make_startup,
     "temperature": make_temperature,
     "noise": make_noise,
+    "supply_rejection": make_supply_rejection,
     "compliance": make_compliance,
     "power_cycle": make_power_cycle,
     "characteristics": make_characteristics,
@@ -606,6 +685,7 @@ def main(argv=None):
                                                  "and tabulate its electrical characteristics.")
     parser.add_argument("parts", nargs="*", metavar="PART", help=f"any of {', '.join(PARTS)} (default all)")
     parser.add_argument("--signoff", default="signoff", help="the sign-off command")
+    parser.add_argument("-j", "--jobs", type=int, default=CORES, help="simulations run at once by signoff sim")
     parser.add_argument("--model-runs", type=Path,
                         help="read the start-up curves from these corner folders instead of simulating")
     parser.add_argument("--values", type=Path, default=VALUES, help="a sign-off run's spec/values.csv")

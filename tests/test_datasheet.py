@@ -1,6 +1,7 @@
 """Known-answer checks of doc/datasheet.py's readers and its characteristics table."""
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -190,6 +191,80 @@ def test_noise_marks_100khz(tmp_path):
     spectra = datasheet.read_noise(tmp_path)
     assert spectra["isnk0"]["marked_pa"] == pytest.approx(1.0)
     assert spectra["isrc0"]["density_pa"][0] == pytest.approx(10.0)
+
+
+def supply_folder(folder, scales, start=10.0, currents=(UA, UA, UA, UA)):
+    # square-root rise: scale nA/V at 1 kHz, ten times that at 100 kHz
+    frequencies = [start * 10 ** (index / 20) for index in range(round(20 * math.log10(10e6 / start)) + 1)]
+    columns = {"frequency": frequencies}
+    columns.update({name: [scale * 1e-9 * math.sqrt(f / 1e3) for f in frequencies]
+                    for name, scale in zip(OUTPUTS, scales)})
+    write_table(folder / "supply_rejection.txt", columns)
+    (folder / "supply_rejection.op").write_text(
+        "".join(f"{name} = {current:.6e}\n" for name, current in zip(OUTPUTS, currents)))
+
+
+def test_supply_response_in_na_per_volt(tmp_path):
+    supply_folder(tmp_path, [8.0, 9.0, 12.0, 16.0])
+    response = datasheet.read_supply_response(tmp_path)
+    marked = {name: response["outputs"][name]["marked"] for name in OUTPUTS}
+    assert marked["isrc0"] == {1e3: pytest.approx(8.0), 100e3: pytest.approx(80.0)}
+    assert marked["isnk1"] == {1e3: pytest.approx(16.0), 100e3: pytest.approx(160.0)}
+    assert response["frequency"][0] == pytest.approx(10.0)
+    assert response["outputs"]["isnk0"]["na_per_v"][0] == pytest.approx(12.0 * 0.1)
+
+
+def test_supply_response_with_dead_operating_point_fails(tmp_path):
+    supply_folder(tmp_path, [8.0] * 4, currents=(UA, 1e-12, UA, UA))
+    with pytest.raises(datasheet.DatasheetError, match="isrc1 .* did not start"):
+        datasheet.read_supply_response(tmp_path)
+
+
+def test_supply_response_short_sweep_fails(tmp_path):
+    supply_folder(tmp_path, [8.0] * 4, start=100.0)
+    with pytest.raises(datasheet.DatasheetError, match="not 10 to 1e[+]07 Hz"):
+        datasheet.read_supply_response(tmp_path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("supply_rejection_garbled.txt", "not a number: '8.44l4406369e-09'"),
+    ("supply_rejection_garbled.op", "expected 'name = value'"),
+])
+def test_supply_response_garbled_fails(tmp_path, name, message):
+    supply_folder(tmp_path, [8.0] * 4)
+    shutil.copy(CASES / name, tmp_path / name.replace("_garbled", ""))
+    with pytest.raises(datasheet.MeasureError, match=message):
+        datasheet.read_supply_response(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["supply_rejection.txt", "supply_rejection.op"])
+def test_supply_response_missing_file_fails(tmp_path, name):
+    supply_folder(tmp_path, [8.0] * 4)
+    (tmp_path / name).unlink()
+    with pytest.raises(datasheet.MeasureError, match="cannot read"):
+        datasheet.read_supply_response(tmp_path)
+
+
+def test_supply_rejection_table_rows_and_corners(tmp_path):
+    responses = {}
+    for corner, scale in (("tt", 1.0), ("ss_cold", 2.0)):
+        folder = tmp_path / corner
+        folder.mkdir()
+        supply_folder(folder, [8.0 * scale, 9.0 * scale, 12.0 * scale, 16.0 * scale])
+        responses[corner] = datasheet.read_supply_response(folder)
+    text = datasheet.supply_rejection_table(responses, "a run")
+    rows = [line for line in text.splitlines() if line.startswith("| ")]
+    assert rows[0] == "| Output | Frequency | tt | ss_cold |"
+    assert rows[1:] == [
+        "| ISRC0 | 1 kHz | 8 | 16 |", "| ISRC0 | 100 kHz | 80 | 160 |",
+        "| ISRC1 | 1 kHz | 9 | 18 |", "| ISRC1 | 100 kHz | 90 | 180 |",
+        "| ISNK0 | 1 kHz | 12 | 24 |", "| ISNK0 | 100 kHz | 120 | 240 |",
+        "| ISNK1 | 1 kHz | 16 | 32 |", "| ISNK1 | 100 kHz | 160 | 320 |",
+    ]
+    assert text.startswith("From a run. ")
+
+    datasheet.draw_supply_rejection(responses, tmp_path / "curve.png")
+    assert (tmp_path / "curve.png").stat().st_size > 0
 
 
 def test_compliance_without_ramp_fails(tmp_path):
