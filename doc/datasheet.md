@@ -17,6 +17,7 @@ sign-off run as the electrical characteristics.
 - Two 1 uA sources and two 1 uA sinks, each cascoded
 - 0.986 uA typical, 0.71 to 1.44 uA over process, supply and temperature
 - Output noise 1.25 pA/rtHz or less at 100 kHz
+- Output change per volt of VDD 14 nA/V or less at 1 kHz, 68 nA/V or less at 100 kHz
 - Outputs within 1% at most 57 us after the PWD release
 - Start-up circuit current 7.5 nA or less once the reference runs
 - Supply current 9.1 uA typical, 14 nA or less in power-down
