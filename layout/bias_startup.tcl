@@ -109,12 +109,28 @@ proc bias_startup_draw {} {
     set cy [expr {$cap_top - $cap_side / 2.0}]
     place_device xcc sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cx $cy
 
+    # Bypass from the first row (k1) to CTRL, gate on the second (k2), in its own well on VDD
+    set bx [expr {$c0 + 1.6}]
+    set by 2.6
+    place_device xkf $pfet {w 0.5 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100} $bx $by
+    paint_box metal1 [expr {$bx - 1.0}] 0.3 [expr {$bx + 1.0}] [expr {$by - 0.85}]
+    set k1_y [expr {$y0 + 1.5 * $y_pitch}]
+    set k2_y [expr {$y0 + 3.5 * $y_pitch}]
+    paint_box metal1 [expr {$x_last + 10.03}] [expr {$k1_y - 0.15}] [expr {$bx - 0.53}] [expr {$k1_y + 0.15}]
+    paint_box metal1 [expr {$x_last + 10.03}] [expr {$k2_y - 0.15}] [expr {$bx + 0.3}] [expr {$k2_y + 0.15}]
+    paint_box metal1 [expr {$bx - 0.3}] [expr {$by + 0.275}] [expr {$bx + 0.3}] [expr {$k2_y + 0.15}]
+    paint_box metal1 [expr {$bx + 0.53}] [expr {$k1_y - 0.15}] [expr {$bx + 1.95}] [expr {$k1_y + 0.15}]
+    via_at via1 [expr {$bx + 1.8}] $k1_y
+
     # CTRL: keeper end, metal2 spine, kick gates and the top plate
     # The metal3 island keeps 1.34 um from the MIM (capm.2b), hence the gap under the NMOS ring.
     set spine [expr {$c0 - 0.3}]
     via_at via1 [expr {$x_last + 10.145}] $y_last
     paint_box metal2 [expr {$x_last + 10.145}] [expr {$y_last - 0.15}] [expr {$spine + 0.15}] [expr {$y_last + 0.15}]
     paint_box metal2 [expr {$spine - 0.15}] 17.11 [expr {$spine + 0.15}] [expr {max($y_last, 23.775) + 0.15}]
+    paint_box metal2 [expr {$spine - 0.15}] 4.85 [expr {$spine + 0.15}] 17.41
+    paint_box metal2 [expr {$spine - 0.15}] 4.85 [expr {$bx + 1.95}] 5.15
+    paint_box metal2 [expr {$bx + 1.65}] [expr {$k1_y - 0.15}] [expr {$bx + 1.95}] 5.15
     via_at via1 $spine 23.775
     box values [expr {$spine - 0.14}]um 17.11um [expr {$spine + 0.14}]um 17.39um
     sky130::via2_draw
