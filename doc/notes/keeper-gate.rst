@@ -27,7 +27,45 @@ stack on VCASN had not lifted CTRL by 1 mV after 300 us.
 The whole sign-off on the extracted blocks now gives 86 us at ss_cold and 42 us at ff_hot for the
 keeper row ``keeper_start``, 7.5 nA of start-up current at ff_cold and 2.4 nA at ss_cold, and
 14.2 nA of power-down current at ff_hot, against the 20 nA of the stretch row. The row holds the
-keeper's start to 100 us at every corner, because the keeper is the only start path on a ramp that
-is too slow for the coupling capacitor. On the 1 ms ramp CTRL now reaches 0.65 V at ss_cold
-before the outputs rise (``ctrl_peak_v`` of ``ramp_slow``), and the outputs are within 1% of their
-final value at the 1.62 V crossing.
+keeper's start to 100 us at every corner, because the keeper is the only start path for a loop that
+stops at a steady supply, and on ramps too slow for the coupling capacitor.
+
+Which path fires the kick
+-------------------------
+
+The PWD release and the 10 us ramp lift CTRL through the coupling capacitor, since PWDBD steps up
+with the release or follows VDD up the ramp. On slower ramps we ran ``ramp_slow`` (1 ms) and the
+10 ms ramp of the corner crossings on the schematic at ss_cold and tt, once as drawn, once with the
+coupling capacitor taken out and once with the keeper stack and its bypass taken out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp, corner
+     - As drawn
+     - Capacitor only
+     - Keeper only
+   * - 1 ms, ss_cold
+     - CTRL 0.65 V, settled at 1.62 V
+     - CTRL 0.65 V, settled at 1.62 V
+     - no start within the run
+   * - 1 ms, tt
+     - CTRL 0.52 V, settled at 1.62 V
+     - CTRL 0.52 V, settled at 1.62 V
+     - CTRL 0.36 V, settled 210 us after
+   * - 10 ms, ss_cold
+     - CTRL 0.56 V, settled at 1.62 V
+     - CTRL 0.56 V, settled at 1.62 V
+     - CTRL 0.46 V, settled at 1.62 V
+   * - 10 ms, tt
+     - CTRL 0.43 V, settled at 1.62 V
+     - CTRL 0.42 V, settled at 1.62 V
+     - CTRL 0.29 V, settled at 1.62 V
+
+So the coupling capacitor fires the kick on ramps up to 1 ms, and the keeper is not needed there
+(at the end of a 1 ms ramp the keeper stack has not charged yet). At 10 ms either path alone starts
+the loop before VDD reaches 1.62 V, and the capacitor still leads. Slower ramps were not run. The
+capacitor's current falls with the slope of the ramp while the keeper stack charges in about a
+millisecond, so on those the keeper takes over. A loop that stops while the supply stays up is
+started by the keeper alone, and the keeper row covers that case with the stack charged and with
+the stack not charged yet (note Keeper too slow while its stack is not charged).
