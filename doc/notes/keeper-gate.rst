@@ -62,8 +62,9 @@ coupling capacitor taken out and once with the keeper stack and its bypass taken
      - CTRL 0.42 V, settled at 1.62 V
      - CTRL 0.29 V, settled at 1.62 V
 
-So the coupling capacitor fires the kick on ramps up to 1 ms, and the keeper is not needed there
-(at the end of a 1 ms ramp the keeper stack has not charged yet). At 10 ms either path alone starts
+So the coupling capacitor fires the kick on ramps up to 1 ms, and the keeper is not needed there.
+Alone, it starts the loop 210 us after the crossing at tt and not at all within the run at
+ss_cold. At 10 ms either path alone starts
 the loop before VDD reaches 1.62 V, and the capacitor still leads. Slower ramps were not run. The
 capacitor's current falls with the slope of the ramp while the keeper stack charges in about a
 millisecond, so on those the keeper takes over. A loop that stops while the supply stays up is
