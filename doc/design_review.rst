@@ -4,7 +4,8 @@ Design review
 The plan of sitter_bias was reviewed before any design work. Each finding below comes with a
 failing case, and the plan was changed for all of them. Findings 13 and 14 were met later, during
 the first cut, and they changed the architecture, so they are kept here with the same weight.
-Findings 15 to 18 come from a review of the first cut, with probes on the schematic. The last
+Findings 15 to 18 come from a review of the first cut, with probes on the schematic, and findings
+19 to 21 from a review of the drawn macro. Finding 20a was met while covering finding 20. The last
 column names the bench, row or test of this project that covers the case.
 
 .. list-table::
@@ -148,3 +149,27 @@ column names the bench, row or test of this project that covers the case.
      - The ss figure at 27 C left room, so the core resistor was raised by about 2.5%
        (segments of 7.9 um), which centres ss and ff at 27 C.
      - ``process_spread`` (stretch), which prints every process corner at 27 C
+   * - 20
+     - low
+     - The keeper is said to fire the kick on slow ramps, but on ramps of 1 to 100 ms the coupling
+       capacitor fires it, and at the end of a 1 ms ramp the keeper stack has not charged yet. The
+       keeper bench starts with the stack already charged.
+     - The keeper note and the README say which path fires on which event, from runs with either
+       path taken out. The keeper bench also starts a second macro with every node of the keeper
+       stack at VSS, and the row holds the slower of the two.
+     - ``keeper_start`` at every corner; ``ramp_slow`` prints ``ctrl_peak_v``
+   * - 21
+     - low
+     - The wire loads between the blocks are lumped to VSS, which drops the coupling between the
+       channel's nets (PWDD runs beside VCASP for about 80 um).
+     - None needed. The flat extraction of the whole macro keeps that coupling and gives the same
+       start-up time.
+     - ``macro_startup_pwd`` (whole macro extracted flat) against ``startup_pwd``
+   * - 20a
+     - medium
+     - With every node of the keeper stack at VSS, the keeper alone takes 866 us at ss_cold and
+       608 us at tt to start the loop, since CTRL sits at the far end of the stack's RC line.
+     - A small PMOS from the end of the first row to CTRL, its gate on the end of the second,
+       conducts while the stack charges and is off once it has (note Keeper too slow while its
+       stack is not charged).
+     - ``keeper_start`` at every corner, its second case
