@@ -1,97 +1,110 @@
-# RC filter of the bias line: a poly serpentine under a 4 x 2 MIM array
+# RC filter of the bias line: a 4 x 2 MIM array over a poly serpentine laid on its side
+# In the macro the array also lies over the output mirrors and the core, which use no metal3, and
+# its bottom plates on VDD shield them.
 load bias_filter
 
 proc bias_filter_draw {} {
-    set width 110.86
-    set rows {15.0 42.7}
+    set rows {12.7 40.4}
+    set columns {13.43 41.43 69.43 97.43}
+    set column_pitch 28.0
     set bottom [expr {[lindex $rows 0] - 12.7}]
     set height [expr {[lindex $rows 1] + 12.7}]
+    set width 111.85
 
     # Capacitor array
-    set column_pitch 28.0
     set index 0
     foreach y $rows {
-        for {set i 0} {$i < 4} {incr i} {
-            set x [expr {13.43 + $i * $column_pitch}]
+        foreach x $columns {
             place_device C[incr index] sky130_fd_pr__cap_mim_m3_1 {w 25 l 25} $x $y
         }
     }
 
     # Bottom plates: metal3 between the columns, which also joins the rows
-    for {set i 0} {$i < 3} {incr i} {
-        set x [expr {13.43 + $i * $column_pitch}]
+    foreach x [lrange $columns 0 end-1] {
         paint_box metal3 [expr {$x + 13.43}] $bottom [expr {$x + $column_pitch - 13.43}] $height
     }
 
-    # Top plates: metal4 bar between the rows
-    # The bar keeps 0.45 um from the ends of the bottom plates' metal4 strips.
-    for {set i 0} {$i < 4} {incr i} {
-        set x [expr {13.43 + $i * $column_pitch}]
+    # Top plates: a metal4 bar down each column and one along the gap between the rows
+    # The bars keep 0.45 um from the ends of the bottom plates' metal4 strips.
+    foreach x $columns {
         paint_box metal4 [expr {$x - 13.035}] [expr {[lindex $rows 0] + 12.2}] \
             [expr {$x + 11.575}] [expr {[lindex $rows 1] - 12.2}]
     }
-    paint_box metal4 0.395 [expr {[lindex $rows 0] + 13.09}] 109.005 [expr {[lindex $rows 1] - 13.09}]
+    set bar_low [expr {[lindex $rows 0] + 13.09}]
+    set bar_high [expr {[lindex $rows 1] - 13.09}]
+    set island_y [expr {($bar_low + $bar_high) / 2.0}]
+    paint_box metal4 0.395 $bar_low 111.5 $bar_high
 
-    # Resistor row: 20 segments and a dummy at each end, ends 3.53 um above the bottom edge
+    # PBIAS_F down from the bar, right of the array
+    # The metal3 island keeps 1.34 um from the nearest MIM (capm.11), hence its place in the row gap.
+    paint_box metal3 110.6 [expr {$island_y - 0.4}] $width [expr {$island_y + 0.4}]
+    via_at via2 110.92 $island_y 0.28 0.28
+    via_at via3 111.5 $island_y 0.32 0.32
+
+    # Bottom plates out to a metal2 pad for VDD, below the island
+    set vdd_y 25.3
+    paint_box metal3 110.6 [expr {$vdd_y - 0.4}] $width [expr {$vdd_y + 0.3}]
+    via_at via2 111.4 $vdd_y 0.28 0.28
+
+    # Resistor row on its side: 20 segments and a dummy at each end, under the upper capacitors
     set segment 24
     set half [expr {$segment / 2.0}]
-    set rx 10.5
-    set ry [expr {$half + 3.53}]
-    place_device R sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $segment nx 22 viagb 100 viagt 100] $rx $ry
-    set pad_pitch 0.83
-    set pad_left [expr {$rx - 8.84}]
+    set rx 90.0
+    set ry 37.8
+    set generator sky130_fd_pr__res_high_po_0p35
+    set values [magic::gencell_defaults $generator sky130 \
+        [list w 0.35 l $segment nx 22 viagb 100 viagt 100]]
+    set values [sky130::${generator}_check $values]
+    set cell [magic::gencell_makecell sky130::$generator {*}$values]
+    box values ${rx}um ${ry}um ${rx}um ${ry}um
+    getcell $cell 90 child 0 0
+    identify R
+    set pitch 0.83
+    set body_low [expr {$ry - 8.715}]
+    set left_end [expr {$rx - $half}]
+    set right_end [expr {$rx + $half}]
 
-    # Serpentine links at alternate ends
+    # Serpentine links, odd ones on the left, even ones on the right
     for {set k 1} {$k < 20} {incr k} {
-        set x1 [expr {$pad_left + $k * $pad_pitch}]
-        set x2 [expr {$x1 + $pad_pitch + 0.25}]
+        set y1 [expr {$body_low + $k * $pitch - 0.125}]
+        set y2 [expr {$y1 + $pitch + 0.25}]
         if {$k % 2} {
-            paint_box metal1 $x1 [expr {$ry + $half - 0.055}] $x2 [expr {$ry + $half + 2.05}]
+            paint_box metal1 [expr {$left_end - 2.05}] $y1 [expr {$left_end + 0.055}] $y2
         } else {
-            paint_box metal1 $x1 [expr {$ry - $half - 2.05}] $x2 [expr {$ry - $half + 0.055}]
+            paint_box metal1 [expr {$right_end - 0.055}] $y1 [expr {$right_end + 2.05}] $y2
         }
     }
 
-    # Dummies tied to the guard ring
+    # Dummies tied to the guard ring at both ends
     foreach k {0 21} {
-        set x1 [expr {$pad_left + $k * $pad_pitch}]
-        paint_box metal1 $x1 [expr {$ry + $half - 0.055}] [expr {$x1 + 0.25}] [expr {$ry + $half + 2.6}]
-        paint_box metal1 $x1 [expr {$ry - $half - 2.6}] [expr {$x1 + 0.25}] [expr {$ry - $half + 0.055}]
+        set y1 [expr {$body_low + $k * $pitch - 0.125}]
+        paint_box metal1 [expr {$left_end - 2.6}] $y1 [expr {$left_end + 0.055}] [expr {$y1 + 0.25}]
+        paint_box metal1 [expr {$right_end - 0.055}] $y1 [expr {$right_end + 2.6}] [expr {$y1 + 0.25}]
     }
 
-    # Segment ends down to the bottom edge
+    # Segment ends on the right: segment 1 to the island, segment 20 to the PBIAS pin
+    set ends {}
     foreach k {1 20} {
-        set xc [expr {$pad_left + $k * $pad_pitch + 0.125}]
-        box values [expr {$xc - 0.13}]um [expr {$ry - $half - 1.2}]um [expr {$xc + 0.13}]um [expr {$ry - $half - 0.94}]um
+        set y [expr {$body_low + $k * $pitch}]
+        box values [expr {$right_end + 0.94}]um [expr {$y - 0.13}]um [expr {$right_end + 1.2}]um [expr {$y + 0.13}]um
         sky130::via1_draw
-        paint_box metal2 [expr {$xc - 0.2}] 0 [expr {$xc + 0.2}] [expr {$ry - $half - 0.9}]
+        lappend ends $y
     }
-    set pbias_x [expr {$pad_left + $pad_pitch + 0.125}]
-    set pbias_f_x [expr {$pad_left + 20 * $pad_pitch + 0.125}]
-
-    # PBIAS_F up to the top plates
-    # The metal3 island keeps 1.34 um from the nearest MIM (capm.11), hence the gap under the array.
-    box values [expr {$pbias_f_x - 0.14}]um 0.5um [expr {$pbias_f_x + 0.14}]um 0.78um
-    sky130::via2_draw
-    box values [expr {$pbias_f_x + 0.5}]um 0.48um [expr {$pbias_f_x + 0.82}]um 0.8um
-    sky130::via3_draw
-    paint_box metal3 [expr {$pbias_f_x - 0.3}] 0.3 [expr {$pbias_f_x + 1.0}] 1.0
-    paint_box metal4 [expr {$pbias_f_x + 0.45}] 0.43 [expr {$pbias_f_x + 1.45}] [expr {$bottom + 0.5}]
-
-    # VSS rail on the ring, VDD rail under the bottom plates
-    paint_box metal1 0 0 $width 1.0
-    paint_box metal2 0 [expr {$height - 1.0}] $width $height
-    for {set i 0} {$i < 3} {incr i} {
-        set x [expr {13.43 + 14.0 + $i * $column_pitch}]
-        box values [expr {$x - 0.14}]um [expr {$height - 0.75}]um [expr {$x + 0.14}]um [expr {$height - 0.25}]um
-        sky130::via2_draw
-    }
+    lassign $ends pbias_f_y pbias_y
+    set via_left [expr {$right_end + 0.9}]
+    set via_right [expr {$right_end + 1.24}]
+    paint_box metal2 [expr {min($via_left, 110.77)}] [expr {$pbias_f_y - 0.15}] \
+        [expr {max($via_right, 111.07)}] [expr {$pbias_f_y + 0.15}]
+    paint_box metal2 110.77 $island_y 111.07 [expr {$pbias_f_y + 0.15}]
+    paint_box metal2 [expr {min($via_left, $width)}] [expr {$pbias_y - 0.15}] \
+        [expr {max($via_right, $width)}] [expr {$pbias_y + 0.15}]
 
     # Ports
-    port_pin VDD metal2 0 [expr {$height - 1.0}] 1.0 $height 1
-    port_pin VSS metal1 0 0 1.0 1.0 2
-    port_pin PBIAS metal2 [expr {$pbias_x - 0.2}] 0 [expr {$pbias_x + 0.2}] 0.4 3
-    port_pin PBIAS_F metal2 [expr {$pbias_f_x - 0.2}] 0 [expr {$pbias_f_x + 0.2}] 0.4 4
+    set ring_left [expr {$left_end - 2.76}]
+    port_pin VDD metal2 111.2 [expr {$vdd_y - 0.2}] 111.6 [expr {$vdd_y + 0.2}] 1
+    port_pin VSS metal1 $ring_left [expr {$ry - 9.0}] [expr {$ring_left + 0.23}] [expr {$ry - 8.0}] 2
+    port_pin PBIAS metal2 [expr {$width - 0.4}] [expr {$pbias_y - 0.15}] $width [expr {$pbias_y + 0.15}] 3
+    port_pin PBIAS_F metal2 110.77 [expr {$island_y - 0.15}] 111.07 [expr {$island_y + 0.15}] 4
 }
 
 bias_filter_draw

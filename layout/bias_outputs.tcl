@@ -11,7 +11,6 @@ proc bias_outputs_draw {} {
     set yc 16.3
     set yp 21.2
     set edge_via 0.4
-    set right_via [expr {$width - $edge_via}]
 
     # Row order D F A B F F B A F D, and the drain net of each unit
     set pmos_units {xmpd1 xmf1 xms0a xms1a xmf2 xmf3 xms1b xms0b xmf4 xmpd2}
@@ -181,20 +180,20 @@ proc bias_outputs_draw {} {
     paint_box metal1 {*}$vss_rail
     paint_box metal1 [expr {$cx - $ring_half}] [expr {$ring_top - 0.335}] [expr {$cx + $ring_half}] [expr {$ring_top + 0.165}]
 
-    # NBIAS_F clamp above the ring, source down to the ring's rail
+    # NBIAS_F clamp above the ring, source down to the ring's rail, PWDD gate out to the bias edge
     set xs [expr {$cx + 1.5}]
     set ys [expr {$ring_top + 0.805}]
     place_device xsn sky130_fd_pr__nfet_01v8 {w 0.5 l 0.5 nf 1 guard 0 topc 1 botc 0} $xs $ys
     paint_box metal1 [expr {$xs + 0.28}] [expr {$ring_top + 0.1}] [expr {$xs + 0.51}] [expr {$ys - 0.3}]
     via_at via1 $cx [expr {$ys - 0.155}]
     paint_box metal1 $cx [expr {$ys - 0.285}] [expr {$xs - 0.28}] [expr {$ys - 0.025}]
-    paint_box metal1 [expr {$xs - 0.23}] [expr {$ys + 0.255}] [expr {$right_via + 0.18}] [expr {$ys + 0.485}]
-    via_at via1 $right_via [expr {$ys + 0.37}]
+    paint_box metal1 [expr {$edge_via - 0.18}] [expr {$ys + 0.255}] [expr {$xs + 0.23}] [expr {$ys + 0.485}]
+    via_at via1 $edge_via [expr {$ys + 0.37}]
 
     # Ports in the subcircuit's order
     port_pin VDD metal1 {*}$vdd_rail 1
     port_pin VSS metal1 {*}$vss_rail 2
-    port_pin PWDD metal2 [expr {$width - 0.53}] [expr {$ys + 0.19}] $width [expr {$ys + 0.55}] 3
+    port_pin PWDD metal2 0 [expr {$ys + 0.19}] 0.53 [expr {$ys + 0.55}] 3
     port_pin PBIAS_F metal2 0 [expr {$yp - 2.33}] 0.53 [expr {$yp - 1.97}] 4
     port_pin VCASP metal2 0 [expr {$yc - 2.32}] 0.53 [expr {$yc - 1.96}] 5
     port_pin VCASN metal2 0 [expr {$yk + 2.44}] 0.53 [expr {$yk + 2.8}] 6

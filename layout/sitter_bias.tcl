@@ -1,4 +1,5 @@
-# sitter_bias macro: the four blocks stacked, wired through a channel on the right
+# sitter_bias macro: the output mirrors, the core and the start-up stacked, the filter's MIM array
+# over the lower two, and the nets between the blocks through a channel on the right
 foreach part {bias_core bias_startup bias_filter bias_outputs} {
     source layout/$part.tcl
 }
@@ -7,11 +8,11 @@ load sitter_bias
 proc sitter_bias_draw {} {
     # Block origins (um); bias_outputs is mirrored so that its bias inputs face the channel
     set outputs_width 90.6
-    set core_y 28.565
-    set startup_y 71.765
-    set filter_y 102.465
+    set core_y 26.6
+    set startup_y 67.4
+    set height [expr {$startup_y + 26.7}]
     foreach {block x y} [list bias_outputs 0 0 bias_core 0 $core_y bias_startup 0 $startup_y \
-                             bias_filter 0 $filter_y] {
+                             bias_filter 0 0] {
         box values ${x}um ${y}um ${x}um ${y}um
         getcell $block child 0 0
         identify x$block
@@ -21,17 +22,17 @@ proc sitter_bias_draw {} {
     select clear
 
     # Channel: one metal4 trunk a net, power trunks at the far right
-    array set trunk {NBIAS 114.5 PCORE 115.7 VCASP 116.9 PWDD 118.1 PWDBD 119.3 VCASN 120.5
-                     PBIAS 121.7 PBIAS_F 122.9}
-    set vss_x {124.5 126.5}
-    set vdd_x {127.5 129.5}
-    set right 130.0
+    array set trunk {NBIAS 112.6 PCORE 113.6 VCASP 114.6 PWDD 115.6 PWDBD 116.6 VCASN 117.6
+                     PBIAS 118.6 PBIAS_F 119.6}
+    set vss_x {120.5 122.5}
+    set vdd_x {123.3 125.3}
+    set right 125.3
 
     # Pin heights in the macro (um)
     set core_pins {PCORE 27.8 NBIAS 28.5 VCASP 29.2 VCASN 29.9 PBIAS 30.6 PWDD 32.7 PWDBD 33.4}
     set startup_pins {PWDD 25.675 PWDBD 16.3 PCORE 23.2 VCASP 22.4 NBIAS 26.3}
-    set outputs_pins {PBIAS_F 19.05 VCASP 14.16 VCASN 10.47}
-    set filter_stubs {PBIAS 2.615 99.6 PBIAS_F 18.385 101.0}
+    set outputs_pins {PBIAS_F 19.05 VCASP 14.16 VCASN 10.47 PWDD 12.31}
+    set filter_pins {PBIAS 111.45 45.685 PBIAS_F 110.92 26.55}
     set reach [dict create]
 
     # Metal2 stubs from the blocks' pins to their trunks
@@ -44,19 +45,9 @@ proc sitter_bias_draw {} {
     foreach {net y} $outputs_pins {
         sitter_bias_stub $net [expr {$outputs_width - 0.3}] $y $trunk($net) reach
     }
-
-    # Filter pins come down into the gap below the filter
-    foreach {net x y} $filter_stubs {
-        paint_box metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$filter_y + 0.4}]
-        sitter_bias_stub $net [expr {$x - 0.2}] $y $trunk($net) reach
+    foreach {net x y} $filter_pins {
+        sitter_bias_stub $net $x $y $trunk($net) reach
     }
-
-    # PWDD of bias_outputs sits on its far edge, so it crosses the block in metal3
-    set y 12.31
-    via_at via2 0.265 $y 0.32 0.32
-    paint_box metal3 0.1 [expr {$y - 0.15}] $trunk(PWDD) [expr {$y + 0.15}]
-    via_at via3 $trunk(PWDD) $y 0.32 0.32
-    dict lappend reach PWDD $y
 
     # Trunks from the lowest to the highest stub of each net
     dict for {net heights} $reach {
@@ -66,19 +57,21 @@ proc sitter_bias_draw {} {
     }
 
     # Supply rails out to the power trunks
-    set vss_rails [list 0.0 0.5 $core_y [expr {$core_y + 1.0}] [expr {$startup_y + 26.2}] \
-                       [expr {$startup_y + 26.7}] $filter_y [expr {$filter_y + 1.0}]]
+    set vss_rails [list 0.0 0.5 $core_y [expr {$core_y + 1.0}] [expr {$startup_y + 26.2}] $height]
     set vdd_rails [list 25.05 25.55 [expr {$core_y + 39.2}] [expr {$core_y + 40.2}] \
                        $startup_y [expr {$startup_y + 0.5}]]
     foreach {y1 y2} $vss_rails {
-        sitter_bias_rail metal1 $y1 $y2 $vss_x
+        sitter_bias_rail $y1 $y2 $vss_x
     }
     foreach {y1 y2} $vdd_rails {
-        sitter_bias_rail metal1 $y1 $y2 $vdd_x
+        sitter_bias_rail $y1 $y2 $vdd_x
     }
-    sitter_bias_rail metal2 [expr {$filter_y + 54.4}] [expr {$filter_y + 55.4}] $vdd_x
-    paint_box metal4 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] [expr {$filter_y + 1.0}]
-    paint_box metal4 [lindex $vdd_x 0] 25.05 [lindex $vdd_x 1] [expr {$filter_y + 55.4}]
+    paint_box metal4 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] $height
+    paint_box metal4 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] $height
+
+    # Filter supplies: its VDD pad down onto the outputs' rail, its ring up from the core's rail
+    via_at via1 111.4 25.3
+    paint_box metal1 75.0 [expr {$core_y + 0.9}] 75.47 29.0
 
     # Macro pins: PWD, ISRC0 and ISNK0 run out to the right edge, ISRC1 and ISNK1 are at the left
     set pwd_y [expr {$core_y + 31.3}]
@@ -88,8 +81,8 @@ proc sitter_bias_draw {} {
     }
     set number 0
     foreach {name layer x1 y1 x2 y2} [list \
-            VDD metal4 [lindex $vdd_x 0] [expr {$filter_y + 53.4}] [lindex $vdd_x 1] [expr {$filter_y + 55.4}] \
-            VSS metal4 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] 2.0 \
+            VDD metal4 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] $height \
+            VSS metal4 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] $height \
             PWD metal2 [expr {$right - 0.3}] [expr {$pwd_y - 0.15}] $right [expr {$pwd_y + 0.15}] \
             ISRC0 metal2 [expr {$right - 0.3}] 16.15 $right 16.45 \
             ISRC1 metal2 0.0 16.15 0.3 16.45 \
@@ -110,17 +103,17 @@ proc sitter_bias_stub {net x y trunk_x reach_name} {
     dict lappend reach $net $y
 }
 
-# A block's supply rail extended from x = 60 um to a power trunk, with the via stack there
-proc sitter_bias_rail {layer y1 y2 trunk} {
+# A block's metal1 supply rail extended from x = 60 um to a power trunk, with the via stack there
+proc sitter_bias_rail {y1 y2 trunk} {
     lassign $trunk x1 x2
-    paint_box $layer 60.0 $y1 $x2 $y2
+    paint_box metal1 60.0 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2}]
     set y [expr {($y1 + $y2) / 2}]
+    set width [expr {$x2 - $x1 - 0.2}]
     set height [expr {min($y2 - $y1 - 0.1, 0.8)}]
-    if {$layer eq "metal1"} {
-        via_at via1 [expr {($x1 + $x2) / 2}] $y [expr {$x2 - $x1 - 0.2}] $height
+    foreach kind {via1 via2 via3} {
+        via_at $kind $x $y $width $height
     }
-    via_at via2 [expr {($x1 + $x2) / 2}] $y [expr {$x2 - $x1 - 0.2}] $height
-    via_at via3 [expr {($x1 + $x2) / 2}] $y [expr {$x2 - $x1 - 0.2}] $height
 }
 
 sitter_bias_draw
