@@ -17,13 +17,19 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib pillow
 
 # Each block alone, and the macro, which draws the four blocks in one session
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/sitter_bias.gds build/layout/sitter_bias.spice
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/sitter_bias.gds build/layout/sitter_bias.spice \
+        build/layout/sitter_bias.lef
 
 build/layout/%.gds: layout/%.tcl $(LAYOUT_COMMON)
 	@mkdir -p build/layout
 	BLOCK=$* $(MAGIC) layout/write_gds.tcl > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 
 build/layout/sitter_bias.gds: $(BLOCKS:%=layout/%.tcl)
+
+# Abstract of the macro for the floorplan of the chip
+build/layout/sitter_bias.lef: layout/sitter_bias.tcl $(BLOCKS:%=layout/%.tcl) layout/common.tcl layout/write_lef.tcl
+	@mkdir -p build/layout
+	BLOCK=sitter_bias $(MAGIC) layout/write_lef.tcl > build/layout/sitter_bias.lef.log 2>&1 || (tail -20 build/layout/sitter_bias.lef.log; exit 1)
 
 # LVS reference of the drawn macro: the top netlist without the estimated wires, which the
 # extraction of the drawn wires replaces

@@ -90,6 +90,11 @@ proc sitter_bias_draw {} {
             ISNK1 metal2 0.0 7.7 0.3 8.0] {
         port_pin $name $layer $x1 $y1 $x2 $y2 [incr number]
     }
+
+    # Outline of the abstract: the generators' pwell, which is not written to GDS, reaches 0.04 um
+    # past the left edge, so the LEF takes the drawn outline instead of Magic's bounding box.
+    box values 0 0 ${right}um ${height}um
+    property FIXED_BBOX [box values]
 }
 
 # Metal2 from a pin at x, y to the net's trunk, with the via2 and via3 on the trunk; the metal3
