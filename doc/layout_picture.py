@@ -9,7 +9,11 @@ LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
 
 # Drawn layers worth seeing at this scale: wells, diffusion, poly, contacts and the metals
 SHOWN = {(64, 20), (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
-         (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (75, 20)}
+         (69, 44), (70, 20), (71, 20), (89, 44), (75, 20)}
+
+# The MIM plates lie over the core and the output mirrors, so they are drawn as outlines, and
+# their dense via3 is left out
+HOLLOW = {(70, 20), (71, 20), (89, 44)}
 
 
 def main(gds, png, width=900):
@@ -17,7 +21,10 @@ def main(gds, png, width=900):
     view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        source = (layer.source_layer, layer.source_datatype)
+        layer.visible = source in SHOWN
+        if source in HOLLOW:
+            layer.dither_pattern = 1
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -2,7 +2,7 @@ Failures met while drawing the layout
 =====================================
 
 Each of these failed a check of the sign-off (``signoff run`` on a configuration of kind analog
-that lists the block) or broke the build, and each is mended in the scripts.
+that lists the block), broke the build or gave a wrong view, and each is mended in the scripts.
 
 .. list-table::
    :header-rows: 1
@@ -39,3 +39,25 @@ that lists the block) or broke the build, and each is mended in the scripts.
      - The kit's via procedures only print a message when the box is smaller than the via (0.26,
        0.28 and 0.32 um for via1, via2 and via3). Every via box in the scripts is at least that
        size, and LVS shows a via that is still missing as a split net.
+   * - bias_filter
+     - DRC: mcon.2 (ct.2) and met1.1 at two corners of the resistor's guard ring
+     - With the serpentine turned on its side, the ring was given metal1 on three sides, and the
+       generator's contact rows of two sides met at the corners. The ring keeps metal1 on the two
+       sides where the dummies tie. The VSS pin is on one of them, and the macro joins it to the
+       core's VSS rail with a short metal1 strap.
+   * - bias_filter
+     - LVS of the planted fault filter_resistor_10x: PBIAS and PBIAS_F each lacked a resistor end,
+       and the resistor's body was on an untied substrate
+     - With segments ten times longer the ends lie right of the pins, and the metal2 stopped at the
+       near edge of each end's via. The VSS label also stayed where the ring is at the drawn length.
+       The metal2 now spans the whole via on either side, and the VSS pin follows the ring.
+   * - sitter_bias
+     - LEF: each pin was written as its whole net on every layer (VDD on nwell, li1, metal1 and the
+       bottom plates)
+     - Magic's ``lef write`` takes a port's connected geometry by default. It now runs with
+       ``-pinonly``, so each pin is its labelled area on the layer of the pin table, and the rest
+       is obstruction.
+   * - sitter_bias
+     - LEF: the abstract was 125.34 um wide with its origin 0.04 um left of the GDS's
+     - Magic's bounding box holds the generators' pwell, which GDS does not carry and which reaches
+       past the left edge. The macro sets its outline (``FIXED_BBOX``) to the drawn 125.3 x 94.1 um.
