@@ -20,7 +20,7 @@ sign-off run as the electrical characteristics.
 - Outputs within 1% at most 57 us after the PWD release
 - Start-up circuit current 7.5 nA or less once the reference runs
 - Supply current 9.1 uA typical, 14 nA or less in power-down
-- 130.0 um by 157.9 um (20,522 um^2)
+- 125.3 um by 94.1 um (11,791 um^2)
 - Real-number SystemVerilog model, characterised at each corner
 
 ## Block diagram
@@ -172,11 +172,13 @@ From `signoff sim doc/datasheet.toml compliance` on commit 57a2544, extracted bl
 
 ![Layout of sitter_bias](sitter_bias_layout.png)
 
-The macro is 130.0 um by 157.9 um (20,522 um^2), drawn by the Magic scripts in `layout/`. From the
-top: the filter with its eight MIM capacitors over the resistor row, the start-up block, the core
-and the output mirrors. The pins are on metal2 at the macro's edges, and the VDD and VSS trunks are
-metal4 at the right edge. DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean
-on every block and on the macro.
+The macro is 125.3 um by 94.1 um (11,791 um^2, from `signoff run signoff/sitter_bias_macro.toml`
+on commit 5aa77bb), drawn by the Magic scripts in `layout/`. From the top: the start-up block, the
+core with the filter's resistor row beside it, and the output mirrors. The filter's eight MIM
+capacitors lie over the core and the output mirrors, whose wiring stays below metal3, and their
+bottom plates on VDD shield them. The pins are on metal2 at the macro's edges, and the VDD and VSS
+trunks are metal4 at the right edge. DRC (the kit's KLayout deck and Magic's full rules) and LVS
+are clean on every block and on the macro.
 
 ## Real-number model
 
