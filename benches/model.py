@@ -1,4 +1,5 @@
-"""Model bench: characterise the blocks, run the model on the PWD release and compare with the macro."""
+"""Model bench: characterise each block alone, run the model on the PWD release and the fast VDD ramp,
+and compare both with the macro."""
 
 import argparse
 import bisect
@@ -17,7 +18,10 @@ from measure import (LIVE_MAX, LIVE_MIN, OUTPUTS, MeasureError, format_line,  # 
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
-MODEL_SOURCES = (ROOT / "model" / "sitter_bias.sv", ROOT / "model" / "pwd_release.sv")
+MODEL = ROOT / "model" / "sitter_bias.sv"
+HARNESSES = {"pwd": ("sitter_bias_pwd_release", ROOT / "model" / "pwd_release.sv"),
+             "ramp": ("sitter_bias_vdd_ramp", ROOT / "model" / "vdd_ramp.sv")}
+RAMP_DECK = ROOT / "benches" / "ramp_fast.sp"
 TOP = ROOT / "cells" / "sitter_bias.spice"
 BLOCKS = ("bias_core", "bias_startup", "bias_filter", "bias_outputs")
 
@@ -25,7 +29,8 @@ FINAL_SPAN = 10e-6
 LOOP_FRACTION = 0.9
 NBIAS_ALIVE = 0.2
 TAIL = (0.003, 0.3)
-SLEW_SPAN = 0.5e-6
+SLEW_RANGE = (0.5, 0.7)
+STEP_SETTLE = 5e-6
 FIT_RANGE = (0.2, 1.5)
 SWEEP = (30e-6, 120e-6)
 SETTLED_END = 140e-6
@@ -35,6 +40,7 @@ FILTER_STOP = 150e-6
 FILTER_RUNS = 3
 FILTER_SETTLE = 20
 MACRO_STOP = 190e-6
+RAMP_STOP = 175e-6
 LOG_FAILURE = re.compile(r"error|abort|not converge|singular|timestep too small", re.IGNORECASE)
 
 
@@ -105,14 +111,28 @@ def drive(wave, node):
     return [supply - value for supply, value in zip(wave.columns["vdd"], wave.columns[node])]
 
 
-def loop_parameters(release, ramp, low, high, event):
-    """Loop delay, settled drive and its supply slope, and the supply at which the loop runs."""
-    final = final_mean(release, release.columns["nbias"])
+def loop_parameters(release, ramp, low, high, events):
+    """Loop delay, the replica's settled drive, resistance and slew, and the supply at which the loop runs."""
+    event, step_at, step = events["t_event"], events["t_step"], events["i_step"]
+    if step <= 0:
+        raise MeasureError(f"{release.path}: current step {step:g} A into PBIAS, need a positive one")
+    settled = release.window(step_at, "settled")
+    stepped = release.final_window()
+    if settled[0] < event or stepped[0] < step_at + STEP_SETTLE:
+        raise MeasureError(f"{release.path}: the release, the current step and the end of the run are too close")
+
+    final = release.mean("nbias", settled)
     if final < NBIAS_ALIVE:
         raise MeasureError(f"{release.path}: NBIAS settles at {final:g} V, the loop never reaches its operating point")
     instant = reach_instant(release.scale, release.columns["nbias"], LOOP_FRACTION * final, event)
     if instant is None:
         raise MeasureError(f"{release.path}: NBIAS never reaches {LOOP_FRACTION:.0%} of its final value")
+
+    drives = drive(release, "pbias")
+    vsg_final = window_mean(release.scale, drives, *settled)
+    resistance = (vsg_final - window_mean(release.scale, drives, *stepped)) / step
+    if resistance <= 0:
+        raise MeasureError(f"{release.path}: the drive does not fall when current is pushed into PBIAS")
 
     final_ramp = final_mean(ramp, ramp.columns["nbias"])
     if final_ramp < NBIAS_ALIVE:
@@ -122,27 +142,50 @@ def loop_parameters(release, ramp, low, high, event):
         raise MeasureError(f"{ramp.path}: NBIAS never reaches {LOOP_FRACTION:.0%} of its final value")
 
     supplies = [final_mean(wave, wave.columns["vdd"]) for wave in (low, high)]
-    drives = [final_mean(wave, drive(wave, "pbias")) for wave in (low, high)]
+    line_drives = [final_mean(wave, drive(wave, "pbias")) for wave in (low, high)]
     if supplies[1] - supplies[0] < 0.1:
         raise MeasureError(f"{low.path}, {high.path}: supplies {supplies[0]:g} and {supplies[1]:g} V are too close")
 
     return {
         "LOOP_DELAY": instant - event,
         "VDD_ON": interpolate(ramp.scale, ramp.columns["vdd"], on),
-        "VSG_FINAL": final_mean(release, drive(release, "pbias")),
-        "VSG_LINE": (drives[1] - drives[0]) / (supplies[1] - supplies[0]),
+        "VSG_FINAL": vsg_final,
+        "VSG_LINE": (line_drives[1] - line_drives[0]) / (supplies[1] - supplies[0]),
+        "R_REPLICA": resistance,
+        "SLEW": slew_rate(release.scale, drives, event, vsg_final),
     }
 
 
-def filter_parameters(times, drives, start):
-    """Slew rate and time constant of the drive's approach to its final value from start on."""
+def slew_rate(times, drives, start, final):
+    """Rise of the drive while the replica's whole current charges the capacitance.
+
+    The line is fitted between 50 and 70% of the settled drive, after the kick's surge at the
+    release and before the replica diode turns on.
+    """
+    low, high = (fraction * final for fraction in SLEW_RANGE)
+    first = bisect.bisect_left(times, start)
+    points = []
+    for t, v in zip(times[first:], drives[first:]):
+        if v >= high:
+            break
+        if v >= low:
+            points.append((t, v))
+    if len(points) < 10:
+        raise MeasureError(f"only {len(points)} samples of the drive between {low:g} and {high:g} V, need 10")
+    slope = fit_line(points)[0]
+    if slope <= 0:
+        raise MeasureError("the drive does not rise while the replica charges the capacitance")
+    return slope
+
+
+def time_constant(times, drives, start):
+    """Time constant of the drive's approach to its final value from start on, and the step."""
     final = window_mean(times, drives, times[-1] - FINAL_SPAN, times[-1])
     initial = interpolate(times, drives, start)
     step = final - initial
     if step <= 0:
         raise MeasureError(f"drive falls from {initial:g} to {final:g} V, no step to fit")
 
-    # time constant from the log-linear tail
     points = [(t, math.log((final - v) / step)) for t, v in zip(times, drives)
               if t > start and TAIL[0] < (final - v) / step < TAIL[1]]
     if len(points) < 10:
@@ -150,12 +193,7 @@ def filter_parameters(times, drives, start):
     slope = fit_line(points)[0]
     if slope >= 0:
         raise MeasureError("the filter's tail does not decay")
-
-    # fastest rise over a short span
-    first = bisect.bisect_left(times, start)
-    slew = max((interpolate(times, drives, t + SLEW_SPAN) - v) / SLEW_SPAN
-               for t, v in zip(times[first:], drives[first:]) if t + SLEW_SPAN <= times[-1])
-    return {"SLEW": slew, "TAU": -1.0 / slope, "STEP": step}
+    return {"TAU": -1.0 / slope, "STEP": step}
 
 
 def fit_line(points):
@@ -275,24 +313,27 @@ MODEL_PARAMETERS = ("VDD_NOMINAL", "VDD_ON", "LOOP_DELAY", "VSG_FINAL", "VSG_LIN
                     "SNK_ISPEC", "SNK_VT", "SNK_SLOPE", "SNK_LINE")
 
 
-def run_model(folder, parameters, events, end):
-    out = folder / "model_pwd.txt"
+def run_model(folder, parameters, kind, timing, events, end):
+    """Run the model in the harness of kind, writing model_KIND.txt and the event file of measure.py."""
+    top, harness = HARNESSES[kind]
+    out = folder / f"model_{kind}.txt"
     out.unlink(missing_ok=True)
-    top = "sitter_bias_pwd_release"
-    overrides = [f"-P{top}.{name}={parameters[name]:.9g}" for name in MODEL_PARAMETERS]
-    overrides += [f"-P{top}.VDD={parameters['VDD_NOMINAL']:.9g}", f"-P{top}.T_EVENT={events['t_event']:.9g}",
-                  f"-P{top}.T_FALL={events['t_fall']:.9g}", f"-P{top}.T_END={end:.9g}",
-                  f'-P{top}.OUT="{out.name}"']
-    log = folder / "model.log"
+    settings = {name: parameters[name] for name in MODEL_PARAMETERS}
+    settings.update(timing, VDD=parameters["VDD_NOMINAL"], T_END=end)
+    overrides = [f"-P{top}.{name}={value:.9g}" for name, value in settings.items()]
+    overrides.append(f'-P{top}.OUT="{out.name}"')
+
+    log = folder / f"model_{kind}.log"
     with open(log, "w") as stream:
-        for command in (["iverilog", "-g2012", "-o", "model.vvp", *overrides, *map(str, MODEL_SOURCES)],
-                        ["vvp", "-n", "model.vvp"]):
+        for command in (["iverilog", "-g2012", "-o", f"model_{kind}.vvp", *overrides, str(MODEL), str(harness)],
+                        ["vvp", "-n", f"model_{kind}.vvp"]):
             result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
             if result.returncode != 0:
                 raise MeasureError(f"{command[0]} exited with {result.returncode}, see {log}")
     if not out.is_file():
         raise MeasureError(f"the model wrote no {out}")
-    (folder / "model_pwd.event").write_text(format_line("t_event", events["t_event"]) + "\n")
+    (folder / f"model_{kind}.event").write_text("".join(format_line(name, value) + "\n"
+                                                        for name, value in events.items()))
 
 
 def settle_figure(lines, where):
@@ -308,12 +349,18 @@ def startup_error(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def run_length(shortest, tau):
+    """Length of a start-up run, stretched to 25 time constants for a slow filter."""
+    return max(shortest, 1.25 * FILTER_SETTLE * tau)
+
+
 # Bench
 
 PRINTED = (
     ("loop_delay_ns", "LOOP_DELAY", 1e9), ("vdd_on_v", "VDD_ON", 1),
     ("vsg_final_v", "VSG_FINAL", 1), ("vsg_line_mv_per_v", "VSG_LINE", 1e3),
-    ("slew_v_per_us", "SLEW", 1e-6), ("tau_us", "TAU", 1e6), ("filter_step_v", "STEP", 1),
+    ("r_replica_kohm", "R_REPLICA", 1e-3), ("slew_v_per_us", "SLEW", 1e-6),
+    ("tau_us", "TAU", 1e6), ("filter_step_v", "STEP", 1),
     ("src_ua", "SRC_CURRENT", 1e6), ("src_ispec_ua", "SRC_ISPEC", 1e6), ("src_vt_v", "SRC_VT", 1),
     ("src_slope_mv", "SRC_SLOPE", 1e3), ("src_fit_pct", "SRC_FIT_ERROR", 100),
     ("src_line_pct_per_v", "SRC_LINE", 100),
@@ -338,66 +385,84 @@ class Corner:
         self.header = header
         self.netlist = netlist
 
-    def simulate(self, name, outputs, params=None):
-        deck = compose(DECKS / name, self.folder, self.header, self.netlist, params)
-        simulate(deck, self.folder, outputs)
+    def simulate(self, deck, outputs, params=None):
+        composed = compose(deck, self.folder, self.header, self.netlist, params)
+        simulate(composed, self.folder, outputs)
 
 
 def characterise_loop(corner):
     cases = ("release", "ramp", "low", "high")
-    corner.simulate("loop.sp", [f"loop_{case}.txt" for case in cases] + ["loop_release.event"])
+    corner.simulate(DECKS / "loop.sp", [f"loop_{case}.txt" for case in cases] + ["loop_release.event"])
     waves = [read_waveform(corner.folder / f"loop_{case}.txt", "time", ("vdd", "pbias", "nbias"))
              for case in cases]
-    event = read_pairs(corner.folder / "loop_release.event", ("t_event",))["t_event"]
-    return loop_parameters(*waves, event)
+    events = read_pairs(corner.folder / "loop_release.event", ("t_event", "t_step", "i_step"))
+    return loop_parameters(*waves, events)
 
 
-def characterise_filter(corner, loop_delay):
-    """Slew and time constant, with the run lengthened until the tail has 20 time constants."""
+def characterise_filter(corner, vsg_final, resistance):
+    """Time constant behind the replica's resistance, the run lengthened until its tail has 20 of them."""
     stop = FILTER_STOP
     for _ in range(FILTER_RUNS):
-        corner.simulate("filter.sp", ("filter.txt", "filter.event"), {"tstop": stop})
+        corner.simulate(DECKS / "filter.sp", ("filter.txt", "filter.event"),
+                        {"tstop": stop, "vsg_final": vsg_final, "r_replica": resistance})
         wave = read_waveform(corner.folder / "filter.txt", "time", ("vdd", "pbias_f"))
-        start = read_pairs(corner.folder / "filter.event", ("t_event",))["t_event"] + loop_delay
-        parameters = filter_parameters(wave.scale, drive(wave, "pbias_f"), start)
+        start = read_pairs(corner.folder / "filter.event", ("t_event",))["t_event"]
+        parameters = time_constant(wave.scale, drive(wave, "pbias_f"), start)
         if wave.end >= start + FILTER_SETTLE * parameters["TAU"]:
-            parameters["START"] = start
             return parameters
         stop = start + 1.25 * FILTER_SETTLE * parameters["TAU"]
     raise MeasureError(f"the filter is still settling after {FILTER_RUNS} runs, the last to {wave.end * 1e6:g} us")
 
 
 def characterise_outputs(corner, vsg_final):
-    corner.simulate("outputs.sp", ("outputs.txt",), {"vsg_final": vsg_final})
+    corner.simulate(DECKS / "outputs.sp", ("outputs.txt",), {"vsg_final": vsg_final})
     wave = read_waveform(corner.folder / "outputs.txt", "time", ("vdd", "vsg", "isrc0", "isrc1", "isnk0", "isnk1"))
     return output_parameters(wave, vsg_final)
 
 
-def compare(corner, parameters):
-    """Start-up times of the model and of the macro on the same PWD release."""
-    stop = max(MACRO_STOP, parameters["START"] + 1.25 * FILTER_SETTLE * parameters["TAU"])
-    corner.simulate("macro.sp", ("macro_pwd.txt", "macro_pwd.event"), {"tstop": stop})
+def compare_release(corner, parameters):
+    """Start-up times of the model and of the macro on the PWD release of the start-up bench."""
+    corner.simulate(DECKS / "macro.sp", ("macro_pwd.txt", "macro_pwd.event"),
+                    {"tstop": run_length(MACRO_STOP, parameters["TAU"])})
     events = read_pairs(corner.folder / "macro_pwd.event", ("t_event", "t_fall"))
     macro = read_waveform(corner.folder / "macro_pwd.txt", "time", OUTPUTS)
-    run_model(corner.folder, parameters, events, macro.end)
+    run_model(corner.folder, parameters, "pwd", {"T_EVENT": events["t_event"], "T_FALL": events["t_fall"]},
+              {"t_event": events["t_event"]}, macro.end)
 
     transistors = settle_figure(measure_startup(corner.folder, "macro_pwd"), "macro_pwd")
     model = settle_figure(measure_startup(corner.folder, "model_pwd"), "model_pwd")
     return model, transistors
 
 
+def compare_ramp(corner, parameters):
+    """Start-up times of the model and of the macro on the fast ramp bench's own deck."""
+    corner.simulate(RAMP_DECK, ("ramp.txt", "ramp.event"), {"tstop": run_length(RAMP_STOP, parameters["TAU"])})
+    events = read_pairs(corner.folder / "ramp.event", ("t_event", "t_ramp_start", "t_ramp_end"))
+    macro = read_waveform(corner.folder / "ramp.txt", "time", OUTPUTS)
+    run_model(corner.folder, parameters, "ramp",
+              {"T_RAMP_START": events["t_ramp_start"], "T_RAMP_END": events["t_ramp_end"]},
+              {"t_event": events["t_event"], "t_ramp_end": events["t_ramp_end"]}, macro.end)
+
+    transistors = settle_figure(measure_startup(corner.folder, "ramp"), "ramp")
+    model = settle_figure(measure_startup(corner.folder, "model_ramp"), "model_ramp")
+    return model, transistors
+
+
 def run(corner, vdd):
     parameters = {"VDD_NOMINAL": vdd}
     parameters.update(characterise_loop(corner))
-    parameters.update(characterise_filter(corner, parameters["LOOP_DELAY"]))
+    parameters.update(characterise_filter(corner, parameters["VSG_FINAL"], parameters["R_REPLICA"]))
     parameters.update(characterise_outputs(corner, parameters["VSG_FINAL"]))
     (corner.folder / "model_params.txt").write_text(
         "".join(format_line(name, parameters[name]) + "\n" for name in MODEL_PARAMETERS))
 
-    model, transistors = compare(corner, parameters)
     lines = [(name, parameters[key] * scale) for name, key, scale in PRINTED]
+    model, transistors = compare_release(corner, parameters)
     lines += [("t_model_us", model), ("t_macro_us", transistors),
               ("startup_err_pct", startup_error(model, transistors))]
+    model, transistors = compare_ramp(corner, parameters)
+    lines += [("t_model_ramp_us", model), ("t_macro_ramp_us", transistors),
+              ("ramp_err_pct", startup_error(model, transistors))]
     return lines
 
 

@@ -54,7 +54,7 @@ def test_model_testbench_catches_planted_bug(tmp_path, bug):
     assert "FAIL" in result.stdout
 
 
-# Filter fit
+# Filter and slew fits
 
 def exponential(start, final, tau):
     return lambda t: 0.0 if t <= start else final * (1 - math.exp(-(t - start) / tau))
@@ -72,35 +72,66 @@ def slewed(start, final, tau, slew):
     return drive
 
 
-def test_filter_fit_of_plain_exponential():
+def surged(start, final, slew, surge=0.3, surge_time=0.2 * US, tau=0.5 * US):
+    """The replica on the bare capacitance: the kick's surge, the slew, then the diode takes over."""
+    turn = start + surge_time + (0.8 * final - surge) / slew
+
+    def drive(t):
+        if t <= start:
+            return 0.0
+        if t <= start + surge_time:
+            return surge * (t - start) / surge_time
+        if t <= turn:
+            return surge + slew * (t - start - surge_time)
+        return final - 0.2 * final * math.exp(-(t - turn) / tau)
+    return drive
+
+
+def test_time_constant_of_plain_exponential():
     times = grid(0, 200 * US, 50 * NS)
     signal = exponential(20 * US, 1.2, 6 * US)
-    fit = bench.filter_parameters(times, [signal(t) for t in times], 20 * US)
+    fit = bench.time_constant(times, [signal(t) for t in times], 20 * US)
     assert fit["TAU"] == pytest.approx(6 * US, rel=0.005)
     assert fit["STEP"] == pytest.approx(1.2, rel=1e-4)
-    expected_slew = 1.2 * (1 - math.exp(-bench.SLEW_SPAN / (6 * US))) / bench.SLEW_SPAN
-    assert fit["SLEW"] == pytest.approx(expected_slew, rel=0.01)
 
 
-def test_filter_fit_of_slewed_approach():
+def test_time_constant_of_slewed_approach_is_the_tail():
     times = grid(0, 200 * US, 50 * NS)
     signal = slewed(20 * US, 1.2, 6 * US, 0.1 / US)
-    fit = bench.filter_parameters(times, [signal(t) for t in times], 20 * US)
-    assert fit["SLEW"] == pytest.approx(0.1 / US, rel=0.01)
-    assert fit["TAU"] == pytest.approx(6 * US, rel=0.005)
+    assert bench.time_constant(times, [signal(t) for t in times], 20 * US)["TAU"] == pytest.approx(6 * US, rel=0.005)
 
 
-def test_filter_fit_refuses_a_falling_drive():
+def test_time_constant_refuses_a_falling_drive():
     times = grid(0, 200 * US, 50 * NS)
     signal = exponential(20 * US, 1.2, 6 * US)
     with pytest.raises(MeasureError, match="no step"):
-        bench.filter_parameters(times, [1.2 - signal(t) for t in times], 20 * US)
+        bench.time_constant(times, [1.2 - signal(t) for t in times], 20 * US)
 
 
-def test_filter_fit_needs_a_tail():
+def test_time_constant_needs_a_tail():
     times = grid(0, 60 * US, 50 * NS)
     with pytest.raises(MeasureError, match="tail"):
-        bench.filter_parameters(times, [1.0 if t > 20 * US else 0.0 for t in times], 10 * US)
+        bench.time_constant(times, [1.0 if t > 20 * US else 0.0 for t in times], 10 * US)
+
+
+@pytest.mark.parametrize("slew", [0.12 / US, 0.3 / US])
+def test_slew_rate_skips_the_surge_and_the_diode(slew):
+    times = grid(0, 40 * US, 20 * NS)
+    signal = surged(20 * US, 1.2, slew)
+    assert bench.slew_rate(times, [signal(t) for t in times], 20 * US, 1.2) == pytest.approx(slew, rel=0.01)
+
+
+def test_slew_rate_refuses_a_falling_drive():
+    times = grid(0, 40 * US, 20 * NS)
+    signal = surged(20 * US, 1.2, 0.2 / US)
+    with pytest.raises(MeasureError, match="samples"):
+        bench.slew_rate(times, [-signal(t) for t in times], 20 * US, 1.2)
+
+
+def test_slew_rate_needs_samples_in_its_span():
+    times = grid(0, 40 * US, 20 * NS)
+    with pytest.raises(MeasureError, match="need 10"):
+        bench.slew_rate(times, [1.2 if t > 20 * US else 0.0 for t in times], 20 * US, 1.2)
 
 
 # Output characteristic
@@ -165,50 +196,70 @@ def test_output_parameters_refuse_a_drive_off_its_value():
 
 # Loop
 
-def loop_wave(event, delay, supply, drive, nbias=0.57, ramp=None):
-    times = grid(0, 60 * US, 20 * NS)
+def loop_wave(event, delay, supply, drive, nbias=0.57, ramp=None, end=80 * US, drop=0.0, step_at=60 * US,
+              slew=0.2 / US):
+    times = grid(0, end, 20 * NS)
     columns = {"time": times, "vdd": [], "pbias": [], "nbias": []}
     for t in times:
         level = supply if ramp is None else min(supply, supply * t / ramp)
         alive = t >= event + delay if ramp is None else level >= 0.9
+        value = min(drive, slew * (t - event - delay)) if ramp is None else drive
+        value -= drop if t >= step_at + 1 * US else 0.0
         columns["vdd"].append(level)
-        columns["pbias"].append(level - drive if alive else level)
+        columns["pbias"].append(level - value if alive else level)
         columns["nbias"].append(nbias if alive else 0.0)
     return Waveform(Path("loop.txt"), times, columns)
 
 
+STEP_EVENTS = {"t_event": 20 * US, "t_step": 60 * US, "i_step": 0.2 * UA}
+
+
+def known_loop(drop=0.011, low_drive=1.19, high_drive=1.21):
+    release = loop_wave(20 * US, 50 * NS, 1.8, 1.2, drop=drop)
+    ramp = loop_wave(0.0, 0.0, 1.8, 1.2, ramp=100 * US, end=130 * US)
+    low = loop_wave(20 * US, 50 * NS, 1.62, low_drive, end=60 * US)
+    high = loop_wave(20 * US, 50 * NS, 1.98, high_drive, end=60 * US)
+    return release, ramp, low, high
+
+
 def test_loop_parameters_known_answers():
-    release = loop_wave(20 * US, 50 * NS, 1.8, 1.2)
-    ramp = loop_wave(0.0, 0.0, 1.8, 1.2, ramp=10 * US)
-    low = loop_wave(20 * US, 50 * NS, 1.62, 1.19)
-    high = loop_wave(20 * US, 50 * NS, 1.98, 1.21)
-    parameters = bench.loop_parameters(release, ramp, low, high, 20 * US)
+    parameters = bench.loop_parameters(*known_loop(), STEP_EVENTS)
     assert parameters["LOOP_DELAY"] == pytest.approx(50 * NS, abs=21 * NS)
     assert parameters["VSG_FINAL"] == pytest.approx(1.2)
     assert parameters["VSG_LINE"] == pytest.approx(0.02 / 0.36)
     assert parameters["VDD_ON"] == pytest.approx(0.9, abs=0.01)
+    assert parameters["R_REPLICA"] == pytest.approx(0.011 / (0.2 * UA), rel=1e-3)
+    assert parameters["SLEW"] == pytest.approx(0.2 / US, rel=1e-3)
 
 
 def test_loop_parameters_keep_the_sign_of_the_supply_slope():
-    release = loop_wave(20 * US, 50 * NS, 1.8, 1.2)
-    ramp = loop_wave(0.0, 0.0, 1.8, 1.2, ramp=10 * US)
-    low = loop_wave(20 * US, 50 * NS, 1.62, 1.21)
-    high = loop_wave(20 * US, 50 * NS, 1.98, 1.19)
-    assert bench.loop_parameters(release, ramp, low, high, 20 * US)["VSG_LINE"] == pytest.approx(-0.02 / 0.36)
+    parameters = bench.loop_parameters(*known_loop(low_drive=1.21, high_drive=1.19), STEP_EVENTS)
+    assert parameters["VSG_LINE"] == pytest.approx(-0.02 / 0.36)
+
+
+def test_loop_parameters_refuse_a_drive_that_rises_with_the_step():
+    with pytest.raises(MeasureError, match="does not fall"):
+        bench.loop_parameters(*known_loop(drop=-0.011), STEP_EVENTS)
+
+
+@pytest.mark.parametrize("events", [dict(STEP_EVENTS, i_step=0.0), dict(STEP_EVENTS, i_step=-0.2 * UA),
+                                    dict(STEP_EVENTS, t_step=75 * US), dict(STEP_EVENTS, t_step=25 * US)])
+def test_loop_parameters_refuse_a_step_they_cannot_read(events):
+    with pytest.raises(MeasureError):
+        bench.loop_parameters(*known_loop(), events)
 
 
 def test_loop_parameters_refuse_a_dead_loop():
-    release = loop_wave(20 * US, 50 * NS, 1.8, 1.2)
+    release, ramp, low, high = known_loop()
     dead = loop_wave(100 * US, 0.0, 1.8, 1.2)
     with pytest.raises(MeasureError, match="never reaches its operating point"):
-        bench.loop_parameters(dead, release, release, release, 20 * US)
+        bench.loop_parameters(dead, ramp, low, high, STEP_EVENTS)
 
 
 def test_loop_parameters_need_two_supplies():
-    release = loop_wave(20 * US, 50 * NS, 1.8, 1.2)
-    ramp = loop_wave(0.0, 0.0, 1.8, 1.2, ramp=10 * US)
+    release, ramp, low, high = known_loop()
     with pytest.raises(MeasureError, match="too close"):
-        bench.loop_parameters(release, ramp, release, release, 20 * US)
+        bench.loop_parameters(release, ramp, low, low, STEP_EVENTS)
 
 
 # Comparison
@@ -223,27 +274,82 @@ def test_startup_error_needs_a_start_up_time():
         bench.startup_error(10.0, 0.0)
 
 
-def test_model_run_settles_when_the_equations_say(tmp_path):
-    """Pure exponential of the drive: 1% of current at the knee is 0.01 / 18.03 V of drive."""
-    parameters = {
-        "VDD_NOMINAL": 1.8, "VDD_ON": 1.2, "LOOP_DELAY": 100 * NS, "VSG_FINAL": 1.0, "VSG_LINE": 0.0,
-        "SLEW": 1e12, "TAU": 5 * US,
-        "SRC_ISPEC": 1 * UA / math.log(2) ** 2, "SRC_VT": 1.0, "SRC_SLOPE": 0.04, "SRC_LINE": 0.0,
-        "SNK_ISPEC": 1 * UA / math.log(2) ** 2, "SNK_VT": 1.0, "SNK_SLOPE": 0.04, "SNK_LINE": 0.0,
-    }
-    events = {"t_event": 20 * US, "t_fall": 10 * NS}
-    bench.run_model(tmp_path, parameters, events, 190 * US)
+KNEE_MODEL = {
+    "VDD_NOMINAL": 1.8, "VDD_ON": 1.2, "LOOP_DELAY": 100 * NS, "VSG_FINAL": 1.0, "VSG_LINE": 0.0,
+    "SLEW": 1e12, "TAU": 5 * US,
+    "SRC_ISPEC": 1 * UA / math.log(2) ** 2, "SRC_VT": 1.0, "SRC_SLOPE": 0.04, "SRC_LINE": 0.0,
+    "SNK_ISPEC": 1 * UA / math.log(2) ** 2, "SNK_VT": 1.0, "SNK_SLOPE": 0.04, "SNK_LINE": 0.0,
+}
 
-    final = bench.ekv(1.0, parameters["SRC_ISPEC"], 1.0, 0.04)
+
+def knee_settling():
+    """Pure exponential of the drive: time from the loop's start until the current is within 1%."""
+    final = bench.ekv(1.0, KNEE_MODEL["SRC_ISPEC"], 1.0, 0.04)
     low, high = 0.9, 1.0
     for _ in range(60):
         middle = (low + high) / 2
-        low, high = (middle, high) if bench.ekv(middle, parameters["SRC_ISPEC"], 1.0, 0.04) < 0.99 * final else (low, middle)
-    expected = 5 * US * math.log(1.0 / (1.0 - low)) + 100 * NS + 5 * NS
+        low, high = (middle, high) if bench.ekv(middle, KNEE_MODEL["SRC_ISPEC"], 1.0, 0.04) < 0.99 * final else (low, middle)
+    return KNEE_MODEL["TAU"] * math.log(1.0 / (1.0 - low))
+
+
+def test_model_run_settles_when_the_equations_say(tmp_path):
+    bench.run_model(tmp_path, KNEE_MODEL, "pwd", {"T_EVENT": 20 * US, "T_FALL": 10 * NS}, {"t_event": 20 * US},
+                    190 * US)
+    expected = knee_settling() + 100 * NS + 5 * NS
 
     lines = bench.measure_startup(tmp_path, "model_pwd")
     assert bench.settle_figure(lines, "model") == pytest.approx(expected / US, abs=0.02)
     assert [value for name, value in lines if name == "iout_ua"] == [pytest.approx(1.0, rel=1e-4)] * 4
+
+
+def test_model_on_a_ramp_starts_when_vdd_passes_its_start_level(tmp_path):
+    """The loop starts at 1.2 V of a 1.8 V ramp from 2 to 12 us; the event is the 1.62 V crossing at 11 us."""
+    bench.run_model(tmp_path, KNEE_MODEL, "ramp", {"T_RAMP_START": 2 * US, "T_RAMP_END": 12 * US},
+                    {"t_event": 11 * US, "t_ramp_end": 12 * US}, 175 * US)
+    expected = 2 * US + 10 * US * 1.2 / 1.8 + 100 * NS + knee_settling() - 11 * US
+
+    lines = bench.measure_startup(tmp_path, "model_ramp")
+    assert bench.settle_figure(lines, "model") == pytest.approx(expected / US, abs=0.02)
+    assert [value for name, value in lines if name == "iout_ua"] == [pytest.approx(1.0, rel=1e-4)] * 4
+
+
+def test_model_ramp_refuses_a_ramp_that_ends_before_it_starts(tmp_path):
+    with pytest.raises(MeasureError, match="vvp"):
+        bench.run_model(tmp_path, KNEE_MODEL, "ramp", {"T_RAMP_START": 12 * US, "T_RAMP_END": 2 * US},
+                        {"t_event": 11 * US, "t_ramp_end": 12 * US}, 175 * US)
+
+
+class RampCorner:
+    """Stands in for the sign-off's corner: writes a macro that starts 15 us into the ramp bench."""
+
+    def __init__(self, folder, event_file):
+        self.folder = folder
+        self.event_file = event_file
+        self.params = None
+
+    def simulate(self, deck, outputs, params=None):
+        assert deck == bench.RAMP_DECK
+        self.params = params
+        times = grid(0, 175 * US, 50 * NS)
+        current = exponential(15 * US, 1 * UA, 4 * US)
+        rows = ["time isrc0 isrc1 isnk0 isnk1"]
+        rows += [f"{t:.9e}" + f" {current(t):.9e}" * 4 for t in times]
+        (self.folder / "ramp.txt").write_text("\n".join(rows) + "\n")
+        shutil.copy(self.event_file, self.folder / "ramp.event")
+
+
+def test_compare_ramp_known_answers(tmp_path):
+    corner = RampCorner(tmp_path, CASES / "ramp.event")
+    model, transistors = bench.compare_ramp(corner, KNEE_MODEL)
+    assert corner.params == {"tstop": bench.RAMP_STOP}
+    assert transistors == pytest.approx((15 * US + 4 * US * math.log(100) - 11 * US) / US, abs=0.06)
+    assert model == pytest.approx((2 * US + 10 * US * 1.2 / 1.8 + 100 * NS + knee_settling() - 11 * US) / US, abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["ramp_without_start.event", "ramp_garbled.event"])
+def test_compare_ramp_refuses_a_ramp_event_it_cannot_read(tmp_path, case):
+    with pytest.raises(MeasureError):
+        bench.compare_ramp(RampCorner(tmp_path, CASES / case), KNEE_MODEL)
 
 
 # Decks and runs
