@@ -29,8 +29,9 @@ set wr_singlescale
 set wr_vecnames
 save vdd pbias nbias
 
-* release at the corner's supply, then the current step
-tran 20n $&t_stop 0 100n
+* Release at the corner's supply, then the current step. The maximum step is fine because the
+* slew's fitted span lasts well under a microsecond at ff_hot.
+tran 10n $&t_stop 0 20n
 wrdata loop_release.txt vdd pbias nbias
 print t_event t_step i_step > loop_release.event
 
