@@ -149,6 +149,16 @@ column names the bench, row or test of this project that covers the case.
      - The ss figure at 27 C left room, so the core resistor was raised by about 2.5%
        (segments of 7.9 um), which centres ss and ff at 27 C.
      - ``process_spread`` (stretch), which prints every process corner at 27 C
+   * - 19
+     - low
+     - The model's filter time constant and slew were fitted on the same four-block chain and the
+       same PWD release as the macro deck that the model is compared with, so the agreement was
+       partly built in.
+     - Each parameter comes from its own block: loop delay, slew and the replica's resistance from
+       bias_core with bias_startup, the time constant from bias_filter loaded by bias_outputs and
+       driven through the replica's resistance, the mirror fits from bias_outputs. The model is
+       compared with the whole macro on the PWD release and on the 10 us ramp, which no fit uses.
+     - ``model_startup`` and ``model_ramp`` at every corner; unit tests of the fits
    * - 20
      - low
      - The keeper is said to fire the kick on slow ramps, but on ramps of 1 to 100 ms the coupling
