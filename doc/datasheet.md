@@ -47,9 +47,10 @@ directly. The sinks are mirrored from a 2 uA reference branch driven by PBIAS_F,
 outputs share the filter.
 
 The start-up block pulls the loop's PMOS gates down through a kick device whose gate, CTRL, is
-raised by a coupling capacitor on the PWD release or a fast supply ramp, and by a long-channel
-keeper of a few nanoamps otherwise. Once the loop runs, NBIAS turns on a threshold device that
-holds CTRL at VSS, so only the keeper's current is left.
+raised by a coupling capacitor on the PWD release or a supply ramp, and by a long-channel keeper
+of a few nanoamps otherwise. While the keeper's own stack is still charging, a small bypass from its
+first row lifts CTRL. Once the loop runs, NBIAS turns on a threshold device that holds CTRL at VSS,
+so only the keeper's current is left.
 
 ## Pins
 
@@ -309,10 +310,11 @@ From `signoff sim doc/datasheet.toml power_cycle` on commit 57a2544, extracted b
 The simulated range in which each output stays within 1% of its value at VDD/2 is wider, as the
 table under the compliance curve shows.
 
-**Supply ramps and brown-out.** On a supply ramp the coupling capacitor or the keeper starts the
-loop: a 10 us ramp from 0 V settles at most 52.4 us after VDD crosses 1.62 V, and a 1 ms ramp is
-settled by the time it gets there. With no edge at all, the keeper alone starts a dead loop within
-86.5 us. On a 100 us ramp of the core, the loop reaches its operating point once VDD is at 0.61 to
+**Supply ramps and brown-out.** On a supply ramp from 0 V the coupling capacitor starts the loop:
+a 10 us ramp settles at most 52.4 us after VDD crosses 1.62 V, and ramps of 1 and 10 ms are settled
+by the time they get there. On a 10 ms ramp the keeper alone would also start it, and on slower
+ramps, which were not run, the keeper takes over as the capacitor's current falls. With no edge at
+all, the keeper alone starts a dead loop within 86.5 us, whether or not its stack has charged. On a 100 us ramp of the core, the loop reaches its operating point once VDD is at 0.61 to
 0.93 V over the corners (the model's VDD_ON, from the model bench on commit 8d61729), and on the
 10 us ramp about 1 us later. A dip below that level may stop the loop, and the
 keeper then restarts it as from a dead loop. Dips were not simulated, so no safe dip depth is
