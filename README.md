@@ -3,8 +3,11 @@
 sitter_bias is a 1 uA bias generator macro for a sensor-interface chip on SKY130, built from 1.8 V
 devices. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
 the loop on a PWD release or a VDD ramp, and then turns itself off from NBIAS through a threshold
-device, so that it leaves only a few nanoamps and no noise once the reference runs. A long-channel
-keeper with its gates on VSS fires the kick where no edge does, such as a slow supply ramp. An RC
+device, so that it leaves only a few nanoamps and no noise once the reference runs. A coupling
+capacitor from the PWD chain fires the kick on a PWD release and on supply ramps up to 10 ms. A
+long-channel keeper with its gates on VSS fires it where no edge does, such as a loop that stops at
+a steady supply or a slower ramp, and a small bypass from its first row does so while its own stack
+is still charging. An RC
 filter on PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the output noise, and two cascoded
 sources and two cascoded sinks deliver 1 uA each.
 
@@ -18,7 +21,7 @@ sources and two cascoded sinks deliver 1 uA each.
            ▲  │        │                                       │                 │
            │  ▼        │                                       │                 │
          bias_startup: kick on PCORE and VCASP, threshold device on NBIAS,       │
-                       coupling capacitor from PWDBD, keeper                     │
+                       coupling capacitor from PWDBD, keeper and its bypass      │
         VSS ─────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -26,60 +29,76 @@ sources and two cascoded sinks deliver 1 uA each.
 
 Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
 between the blocks taken from the extraction of the whole macro. The figures come from the
-sign-off's own tables of the runs `signoff run --release` of `signoff/sitter_bias.toml`,
-`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit a5d559a. Their
-tables are the same as those of the ordinary runs, whose verdicts are SIGNOFF OPEN, PASS and PASS. Each worst value is over the five corners (tt; ss, 1.62 V at -40 C
-and 125 C; ff, 1.98 V at -40 C and 125 C) unless the row names fewer. The last four rows are the
-project's own.
+sign-off's own tables of the release runs (`signoff run --release`) of `signoff/sitter_bias.toml`,
+`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 6c2064a. Each
+worst value is over the five corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and
+125 C) unless the row names fewer. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met, extracted |
 | Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up time after the PWD release, every output within 1% | at most 100 | 56.517 | us | ss_cold | met, extracted |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.412 | us | ss_cold | met, extracted |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.526 | us | ss_cold | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.44 | us | ss_cold | met, extracted |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met, extracted |
-| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.592 | us | tt sample 2 | met, extracted |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 41.363 | us | tt sample 2 | met, extracted |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.615 | us | tt sample 2 | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 41.362 | us | tt sample 2 | met, extracted |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met, extracted |
-| Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed, extracted |
-| Start-up circuit current once settled | at most 10 | 7.5055 | nA | ff_cold | met, extracted |
-| Output current noise at 100 kHz, each output | at most 2 | 1.2488 | pA/rtHz | ff_hot | met, extracted |
+| Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed, extracted; out of reach at 125 C |
+| Start-up circuit current once settled | at most 10 | 7.5086 | nA | ff_cold | met, extracted |
+| Output current noise at 100 kHz, each output | at most 2 | 1.2487 | pA/rtHz | ff_hot | met, extracted |
 | Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met, extracted |
 | Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3914 | % | ss_cold, sigma of 30 samples | met, extracted |
 | Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.5174 | % | ss_cold, sigma of 30 samples | met, extracted |
 | Supply current with PWD low | at most 12 | 9.0937 | uA | tt | met, extracted |
-| Model start-up time against the transistors' after the PWD release | at most 20 | 0.9061 | % | ss_cold | met, model against extracted |
-| Supply current with PWD high | at most 20 | 14.169 | nA | ff_hot | met, extracted (stretch) |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.45793 | % | ff_hot | met, model against extracted |
+| Supply current with PWD high | at most 20 | 14.181 | nA | ff_hot | met, extracted (stretch) |
 | Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met, extracted (stretch) |
 | Output current with bias_core extracted (blocks configuration) | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 7.5055 | nA | ff_cold | met, extracted |
-| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.517 | us | ss_cold | met, extracted |
-| Noise with bias_outputs extracted (blocks configuration) | at most 2 | 1.2488 | pA/rtHz | ff_hot | met, extracted |
+| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 7.5086 | nA | ff_cold | met, extracted |
+| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.526 | us | ss_cold | met, extracted |
+| Noise with bias_outputs extracted (blocks configuration) | at most 2 | 1.2487 | pA/rtHz | ff_hot | met, extracted |
 | Output current, whole macro extracted flat | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.496 | us | ss_cold | met, extracted |
-| Area of the whole macro | at most 15000 | 20522 | um2 | bounding box | missed (stretch) |
-| Start-up time from a dead loop at a steady supply, the keeper alone | at most 100 | 86.45 | us | ss_cold | met, extracted |
-| Largest output current against its own direction after the PWD release | at most 1.5 | 0.8007 | uA | ff_hot | met, extracted |
+| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.546 | us | ss_cold | met, extracted |
+| Area of the whole macro | at most 15000 | 11791 | um2 | bounding box | met (stretch) |
+| Start-up time from a dead loop at a steady supply, the keeper alone, its stack charged or not | at most 100 | 87.256 | us | ss_cold | met, extracted |
+| Largest output current against its own direction after the PWD release | at most 1.5 | 0.81474 | uA | ff_hot | met, extracted |
+| Model start-up time against the transistors' after VDD crosses 1.62 V on the 10 us ramp | at most 20 | 3.2802 | % | ff_hot | met, model against extracted |
 | Source-drain voltage of the loop's PMOS cascode xmpc1 | at least 100 | 123.33 | mV | ff_hot | met, extracted |
 | Source-drain voltage of the loop's PMOS mirror device xmp1 | at least 150 | 215.84 | mV | ss_cold | met, extracted |
 
 Every block and the macro are clean in DRC (the kit's KLayout deck and Magic's full rules) and
-match their netlists in LVS. The planted faults are caught: the threshold device's gate tied to
-VSS fails the start-up current, a filter resistor ten times too large fails the start-up time
-after the PWD release, and a missing pin in the macro's wiring fails LVS.
+match their netlists in LVS, and the macro's LEF abstract passes the sign-off's `lef` check. The
+planted faults are caught: the threshold device's gate tied to VSS fails the start-up current, a
+filter resistor ten times too large fails the start-up time after the PWD release (and moves the
+model's start-up time with it), and a missing pin in the macro's wiring fails LVS.
 
-Open items, with their reasons, are listed in `signoff/pending`. The row without the start-up is
-missed only at 125 C, where leakage starts the loop by itself. The note Self-start without the
-start-up at 125 C gives the analysis and six recorded attempts, none of which met it. The shortest
-bench of each block was also run once at the corner crossings that the five corners leave out, and
-with a 10 ms ramp; every row held there (Corner crossings, in `doc/`).
+The row without the start-up is the one open item in `signoff/pending`. It is missed only at
+125 C, where leakage of the loop's K side seeds the loop and it starts by itself (143.9% at ff_hot
+and 108.4% at ss_hot, against at most 1%). No device is added only to hold the dead state. The note
+Self-start without the start-up at 125 C gives the analysis, and each of its six attempts has a
+record of its own (`doc/attempts/stuck_without_startup/`, one file an attempt, with the change as a
+diff against the cells, the command and the figure at each corner). The best attempt reached
+120.1% at ff_hot. The locked row names those records as its `out_of_reach`, so the sign-off lets it
+stand at a release as measured, unmet and pending. The shortest bench of each block was also run
+once at the corner crossings that the five corners leave out, and with a 10 ms ramp, on commit
+4133b89; every row held there (Corner crossings, in `doc/`).
 
-The release bars were run once on each configuration, on commit a5d559a. `sitter_bias_blocks` and
-`sitter_bias_macro` end SIGNOFF PASS. `sitter_bias` ends SIGNOFF FAIL, and its only failed item is
-the row without the start-up: at a release no row may stand open, and the key that would let a
-row shown out of reach stand there (`out_of_reach`, with the attempts' records) belongs in the
-locked limits, which the project does not edit. That row alone keeps the release open.
+### Release
+
+The release bars were run once on each configuration, on commit 6c2064a:
+
+| Configuration | Verdict | What it judged |
+|---|---|---|
+| `sitter_bias` | SIGNOFF OPEN | every row of the specification and the project's own rows on the extracted blocks, 20 of 21 met; the row without the start-up stands as out of reach |
+| `sitter_bias_blocks` | SIGNOFF PASS | DRC, LVS and extraction of the four blocks, and one row on each |
+| `sitter_bias_macro` | SIGNOFF PASS | DRC, LVS, extraction and LEF of the whole macro, its rows, its area and its planted fault |
+
+SIGNOFF OPEN is not SIGNOFF PASS. The macro meets every binding row of the specification but one,
+and that one is measured and missed at 125 C. The release stands with that row open and printed as
+unmet. A designer who needs the dead state to hold without the start-up at 125 C cannot rely on
+this macro for it. With the start-up in place, which is how the macro is delivered, every start-up
+row is met at every corner.
 
 ## Model and datasheet
 
@@ -92,33 +111,51 @@ EKV fit of its mirror, scaled by the output's supply sensitivity. Its testbench,
 release, a supply step, a brown-out and an unknown PWD in Icarus, and fails on any unknown or
 wrong output; the unit tests run it, and also run it on three planted bugs that it must catch.
 
-The model bench (`benches/model.py`, the `model` bench of `signoff/sitter_bias.toml`)
-characterises the extracted blocks at each sign-off corner, writes the model's parameters, runs
-the model in Icarus on the PWD release of the start-up bench, simulates the whole macro on the same
-release and prints both start-up times. The datasheet, `doc/datasheet.md`, gives the electrical
-characteristics, the main curves, the model's parameters at each corner and the integrator's
-notes. `make datasheet` runs a fresh sign-off and `doc/datasheet.py`, which simulates every curve
-through `signoff sim` and fills in the datasheet's tables, each naming its run.
+The model bench (`benches/model.py`, the `model` bench of `signoff/sitter_bias.toml`) takes each
+parameter from its own block at each sign-off corner. The loop delay, the slew, the replica's
+small-signal resistance and the settled drive come from bias_core with bias_startup, with the
+filter's capacitance as the replica's load. The filter's time constant comes from bias_filter
+loaded by bias_outputs and driven through the replica's resistance, and the mirror fits come from
+bias_outputs. The bench then runs the model in Icarus and the whole macro in ngspice on two events,
+the PWD release of the start-up bench and the 10 us VDD ramp, which no fit uses, and prints both
+start-up times of each. In the release runs on commit 6c2064a the model is within 0.46% of the
+transistors on the release and within 3.3% on the ramp, where it settles about 1 us early because it waits only the loop delay measured
+at full supply (note Failures in the model's block-by-block characterisation).
+
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the main curves
+(start-up, temperature, noise, supply rejection and output compliance), the model's parameters at
+each corner and the integrator's notes. `make datasheet` runs a fresh sign-off and
+`doc/datasheet.py`, which simulates every curve through `signoff sim` and fills in the datasheet's
+tables, each naming its run.
 
 ## Layout
 
 ![Layout of sitter_bias](doc/sitter_bias_layout.png)
 
-The macro is 130.0 um by 157.9 um (20,522 um^2). From the top: the filter with its eight MIM
-capacitors over the resistor row, the start-up block with its keeper serpentine, the core, and the
-output mirrors. The nets between the blocks run in a channel on the right, one metal4 trunk for
-each, fed by metal2 stubs from the blocks' pins, with the VDD and VSS trunks at the right edge.
-The output mirrors are common-centroid rows (D F A B F F B A F D for the PMOS units, the same
-pattern for the NMOS units) with dummies, the loop's diode sits at the centre of its 3 x 3 array,
-and the core and filter resistors are unit segments in one row with a dummy at each end.
+The macro is 125.3 um by 94.1 um (11,791 um^2). From the top: the start-up block with its keeper
+serpentine and its own coupling capacitor, then the core with the filter's resistor row turned on
+its side beside it, then the output mirrors. The filter's eight MIM capacitors lie in one array
+over the core, the resistor row and the output mirrors, whose wiring stays on metal1 and metal2.
+The array's lower plate is on VDD and shields what lies under it. The nets between the blocks run
+in a channel on the right, one metal4 trunk for each, fed by metal2 stubs from the blocks' pins,
+with the VSS trunk and, at the right edge, the VDD trunk running the full height. The output
+mirrors are common-centroid rows (D F A B F F B A F D for the PMOS units, the same pattern for the
+NMOS units) with dummies, the loop's diode sits at the centre of its 3 x 3 array, and the core and
+filter resistors are unit segments in one row with a dummy at each end. The picture draws metal3,
+metal4 and the MIM layer as outlines, so that the blocks under the array show.
 
-| Block | Area (um^2) |
-|---|---|
-| bias_filter | 6,142 |
-| bias_startup | 2,995 |
-| bias_core | 2,541 |
-| bias_outputs | 2,316 |
-| sitter_bias (macro) | 20,522 |
+| Block | Size (um) | Area (um^2) |
+|---|---|---|
+| bias_filter | 111.85 x 53.1 | 5,939 |
+| bias_startup | 112.16 x 26.7 | 2,995 |
+| bias_core | 63.2 x 40.2 | 2,541 |
+| bias_outputs | 90.6 x 25.57 | 2,316 |
+| sitter_bias (macro) | 125.3 x 94.1 | 11,791 |
+
+The blocks add up to more than the macro because the filter's array overlaps the core and the
+output mirrors. `make layout` also writes the macro's LEF abstract (`build/layout/sitter_bias.lef`,
+Magic's `lef write -pinonly`), with each pin on the metal that the pin table names and the rest of
+the metal as obstruction.
 
 ## Pins
 
@@ -136,7 +173,7 @@ On a fresh machine, from the top of the checkout:
 
 ```
 make setup check      # the unit tests, the layout from source, then the sign-off of every configuration
-make layout           # the four blocks and the macro, as GDS in build/layout
+make layout           # the four blocks and the macro as GDS, and the macro's LEF, in build/layout
 make wires            # the wire loads between the blocks, from the macro's extraction
 make picture          # doc/sitter_bias_layout.png, through KLayout's Python module ($PYTHON_EXE)
 make crossings        # the corner crossings, outside CI
@@ -165,10 +202,10 @@ whole macro extracted flat, and its area).
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit for each block, `sitter_bias.spice`, which wires them, and the wire loads between them |
-| `layout/` | one Magic script for each block and one for the macro, the shared drawing steps, and the wire-load script |
+| `layout/` | one Magic script for each block and one for the macro, the shared drawing steps, the GDS and LEF writers, and the wire-load script |
 | `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
-| `model/` | the real-number SystemVerilog model, its self-checking testbench, and the PWD release that the model bench runs |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench, and the PWD release and VDD ramp that the model bench runs |
 | `tests/` | unit tests of the measurements, the model and its bench, the wire loads and the datasheet's generator, their input cases, and the planted faults |
-| `doc/` | the datasheet with its curves and their generator, the design review table, the notes on design failures, the corner crossings and the layout picture with its script |
+| `doc/` | the datasheet with its curves and their generator, the design review table, the notes on design failures, the records of the self-start attempts, the corner crossings and the layout picture with its script |
