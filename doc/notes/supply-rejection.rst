@@ -1,8 +1,8 @@
 Supply rejection above the filter's corner
 ==========================================
 
-The first runs of the supply rejection bench (``signoff sim doc/datasheet.toml supply_rejection`` on commit 8b2fc46,
-extracted blocks) gave a flat 7 to 14 nA/V per volt of VDD below 1 kHz, but four to nine times that
+The first runs of the supply rejection bench (``signoff sim doc/datasheet.toml supply_rejection``
+on commit 8b2fc46, extracted blocks) gave a flat 7 to 14 nA/V per volt of VDD below 1 kHz, but four to nine times that
 above the filter's 32 kHz corner, 48 to 68 nA/V at 100 kHz over the corners. One might expect the
 filter's 10 pF to VDD to improve the rejection there, so we looked for the cause at tt with probe
 copies of the bench's deck.
