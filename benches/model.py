@@ -19,8 +19,8 @@ from measure import (LIVE_MAX, LIVE_MIN, OUTPUTS, MeasureError, format_line,  # 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "sitter_bias.sv"
-HARNESSES = {"pwd": ("sitter_bias_pwd_release", ROOT / "model" / "pwd_release.sv"),
-             "ramp": ("sitter_bias_vdd_ramp", ROOT / "model" / "vdd_ramp.sv")}
+HARNESS = ("sitter_bias_event", ROOT / "model" / "events.sv")
+EVENTS = ("pwd", "ramp")
 RAMP_DECK = ROOT / "benches" / "ramp_fast.sp"
 TOP = ROOT / "cells" / "sitter_bias.spice"
 BLOCKS = ("bias_core", "bias_startup", "bias_filter", "bias_outputs")
@@ -315,13 +315,15 @@ MODEL_PARAMETERS = ("VDD_NOMINAL", "VDD_ON", "LOOP_DELAY", "VSG_FINAL", "VSG_LIN
 
 def run_model(folder, parameters, kind, timing, events, end):
     """Run the model in the harness of kind, writing model_KIND.txt and the event file of measure.py."""
-    top, harness = HARNESSES[kind]
+    if kind not in EVENTS:
+        raise MeasureError(f"the model's harness has no event {kind}")
+    top, harness = HARNESS
     out = folder / f"model_{kind}.txt"
     out.unlink(missing_ok=True)
     settings = {name: parameters[name] for name in MODEL_PARAMETERS}
     settings.update(timing, VDD=parameters["VDD_NOMINAL"], T_END=end)
     overrides = [f"-P{top}.{name}={value:.9g}" for name, value in settings.items()]
-    overrides.append(f'-P{top}.OUT="{out.name}"')
+    overrides += [f"-P{top}.RAMP={int(kind == 'ramp')}", f'-P{top}.OUT="{out.name}"']
 
     log = folder / f"model_{kind}.log"
     with open(log, "w") as stream:

@@ -1,13 +1,17 @@
-// PWD release of the start-up bench, on the model, written as a wrdata-style table
+// Events of the start-up benches on the model, written as a wrdata-style table
 `timescale 1ns / 1ps
 
-module sitter_bias_pwd_release #(
+module sitter_bias_event #(
+    parameter bit RAMP = 1'b0,         // 0: PWD falls at a steady supply; 1: VDD rises from 0 V, PWD low
     parameter real VDD = 1.8,
     parameter real T_EVENT = 20e-6,    // PWD starts to fall (s)
     parameter real T_FALL = 10e-9,     // PWD fall time; the model sees the edge half way (s)
+    parameter real T_RAMP_START = 2e-6,  // VDD leaves 0 V (s)
+    parameter real T_RAMP_END = 12e-6,   // VDD reaches its final value (s)
     parameter real T_END = 190e-6,
     parameter real SAMPLE = 50e-9,
-    parameter string OUT = "model_pwd.txt",
+    parameter real UPDATE = 10e-9,     // step of the supply's staircase (s)
+    parameter string OUT = "model_event.txt",
 
     parameter real VDD_NOMINAL = 1.8,
     parameter real VDD_ON = 1.2,
@@ -28,8 +32,8 @@ module sitter_bias_pwd_release #(
 
   localparam real NS = 1e-9;
 
-  real vdd = VDD;
-  logic pwd = 1'b1;
+  real vdd;
+  logic pwd;
   real isrc0, isrc1, isnk0, isnk1;
   integer file;
 
@@ -42,9 +46,30 @@ module sitter_bias_pwd_release #(
       .vdd(vdd), .pwd(pwd), .isrc0(isrc0), .isrc1(isrc1), .isnk0(isnk0), .isnk1(isnk1)
   );
 
+  // PWD release
   initial begin
-    #((T_EVENT + T_FALL / 2.0) / NS);
-    pwd = 1'b0;
+    if (!RAMP) begin
+      vdd = VDD;
+      pwd = 1'b1;
+      #((T_EVENT + T_FALL / 2.0) / NS);
+      pwd = 1'b0;
+    end
+  end
+
+  // Supply ramp
+  initial begin
+    if (RAMP) begin
+      if (!(T_RAMP_END > T_RAMP_START && T_RAMP_START >= 0.0))
+        $fatal(1, "ramp from %g to %g s is not a ramp", T_RAMP_START, T_RAMP_END);
+      vdd = 0.0;
+      pwd = 1'b0;
+      #(T_RAMP_START / NS);
+      while ($realtime * NS < T_RAMP_END) begin
+        vdd = VDD * ($realtime * NS - T_RAMP_START) / (T_RAMP_END - T_RAMP_START);
+        #(UPDATE / NS);
+      end
+      vdd = VDD;
+    end
   end
 
   initial begin

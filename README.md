@@ -206,6 +206,6 @@ whole macro extracted flat, and its area).
 | `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
-| `model/` | the real-number SystemVerilog model, its self-checking testbench, and the PWD release and VDD ramp that the model bench runs |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench, and the harness in which the model bench runs it on the PWD release and the VDD ramp |
 | `tests/` | unit tests of the measurements, the model and its bench, the wire loads and the datasheet's generator, their input cases, and the planted faults |
 | `doc/` | the datasheet with its curves and their generator, the design review table, the notes on design failures, the records of the self-start attempts, the corner crossings and the layout picture with its script |
