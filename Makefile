@@ -27,9 +27,9 @@ build/layout/%.gds: layout/%.tcl $(LAYOUT_COMMON)
 build/layout/sitter_bias.gds: $(BLOCKS:%=layout/%.tcl)
 
 # Abstract of the macro for the floorplan of the chip
-build/layout/sitter_bias.lef: layout/sitter_bias.tcl $(BLOCKS:%=layout/%.tcl) layout/common.tcl layout/write_lef.tcl
+build/layout/sitter_bias.lef: layout/sitter_bias.tcl $(BLOCKS:%=layout/%.tcl) $(LAYOUT_COMMON)
 	@mkdir -p build/layout
-	BLOCK=sitter_bias $(MAGIC) layout/write_lef.tcl > build/layout/sitter_bias.lef.log 2>&1 || (tail -20 build/layout/sitter_bias.lef.log; exit 1)
+	BLOCK=sitter_bias FORMAT=lef $(MAGIC) layout/write_gds.tcl > build/layout/sitter_bias.lef.log 2>&1 || (tail -20 build/layout/sitter_bias.lef.log; exit 1)
 
 # LVS reference of the drawn macro: the top netlist without the estimated wires, which the
 # extraction of the drawn wires replaces

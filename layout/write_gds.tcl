@@ -1,13 +1,24 @@
-# Draw one block in batch and write its GDS into build/layout; BLOCK names it.
+# Draw one block in batch and write its GDS into build/layout, or its LEF abstract with FORMAT=lef;
+# BLOCK names it.
 # A Tcl error would leave Magic at its prompt, so it is caught and ends the run with exit 1.
+# The abstract takes only the labelled areas as pins (-pinonly), so each pin stays on the metal
+# that the pin table names, and the rest of its net is written as obstruction.
 set top_cell $env(BLOCK)
+set format gds
+if {[info exists env(FORMAT)]} {
+    set format $env(FORMAT)
+}
 if {[catch {
     source layout/common.tcl
     source layout/$top_cell.tcl
     load $top_cell
     file mkdir build/layout
-    file delete -force build/layout/$top_cell.gds
-    gds write build/layout/$top_cell.gds
+    file delete -force build/layout/$top_cell.$format
+    switch $format {
+        gds {gds write build/layout/$top_cell.gds}
+        lef {lef write build/layout/$top_cell.lef -pinonly}
+        default {error "no writer for $format"}
+    }
 } message]} {
     puts stderr "layout of $top_cell failed: $message"
     exit 1

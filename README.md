@@ -202,7 +202,7 @@ whole macro extracted flat, and its area).
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit for each block, `sitter_bias.spice`, which wires them, and the wire loads between them |
-| `layout/` | one Magic script for each block and one for the macro, the shared drawing steps, the GDS and LEF writers, and the wire-load script |
+| `layout/` | one Magic script for each block and one for the macro, the shared drawing steps, the GDS and LEF writer, and the wire-load script |
 | `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
