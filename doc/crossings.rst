@@ -10,13 +10,15 @@ there, and neither is a supply ramp slower than 1 ms.
 These crossings were run once, outside CI, by ``make crossings``, which runs
 ``signoff run crossings/sitter_bias_crossings.toml --only spec`` on the drawn and extracted
 blocks with the wire loads of the macro's extraction, with Gear integration and without mismatch.
-The circuits and layout were those of commit acc142f. The verdict was SIGNOFF PARTIAL, as expected
-when only the spec group runs, and all seven rows were met.
+The last run was on commit 20b70e5, after the macro was made smaller and the keeper gained its
+bypass. The verdict was SIGNOFF PARTIAL, as expected when only the spec group runs, and all seven
+rows were met.
 
 Each block was judged on its shortest benches against the limits of the specification's rows:
 bias_core and bias_filter on the PWD release, bias_startup on the start-up current and the keeper,
 and bias_outputs on noise and line regulation. Each figure is the worst over the four outputs and,
-for the PWD release, over the 10 ns and 1 us falls.
+for the PWD release, over the 10 ns and 1 us falls. The keeper's figure is the worse of its two
+cases, with the keeper stack charged and with every node of it at VSS.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -57,7 +59,7 @@ for the PWD release, over the 10 ns and 1 us falls.
      - ff_passives_high
    * - ``startup_pwd`` (at most 100 us)
      - 56.4 us
-     - 35.7 us
+     - 35.8 us
      - 33.5 us
      - 58.8 us
    * - ``iout_corners`` (0.5 to 2 uA)
@@ -66,15 +68,15 @@ for the PWD release, over the 10 ns and 1 us falls.
      - 1.218 uA
      - 0.826 uA
    * - ``startup_current`` (at most 10 nA)
-     - 6.23 nA
-     - 3.88 nA
-     - 3.95 nA
+     - 6.24 nA
+     - 3.89 nA
+     - 3.96 nA
      - 4.82 nA
    * - ``keeper_start`` (at most 100 us)
-     - 68.5 us
-     - 46.8 us
-     - 47.5 us
-     - 71.8 us
+     - 68.9 us
+     - 47.1 us
+     - 48.0 us
+     - 72.1 us
    * - ``noise`` (at most 2 pA/rtHz)
      - 0.79 pA/rtHz
      - 1.25 pA/rtHz
@@ -87,7 +89,7 @@ for the PWD release, over the 10 ns and 1 us falls.
      - 1.02 %/V
 
 The slowest starts are those with high-resistance passives on fast transistors, both from the PWD
-release (58.8 us) and from the keeper (71.8 us).
+release (58.8 us) and from the keeper (72.1 us).
 
 The 10 ms ramp (``crossings/ramp_10ms.sp``) is the 1 ms ramp bench with a ramp ten times slower,
 run to 163 us after the ramp's end, at the five sign-off corners. At every corner the outputs were
