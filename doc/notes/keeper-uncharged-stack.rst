@@ -85,6 +85,33 @@ from the first row into CTRL. Once the stack is charged, k1 sits a few millivolt
 unchanged to three digits. The keeper case with the stack at VSS took 64, 48, 37, 61 and 38 us at
 ss_cold, tt, ff_hot, ss_hot and ff_cold, and with the stack charged 81 us at ss_cold.
 
+On the extracted blocks, in the release run of ``signoff/sitter_bias.toml`` on commit 6c2064a, the
+keeper row reads as follows. The charged case is the slower one at every corner, and the
+start-up current (7.51 nA at ff_cold) and the power-down current (14.18 nA at ff_hot) are the
+released figures to within 0.03 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stack charged
+     - Stack at VSS
+   * - tt
+     - 59.0 us
+     - 50.0 us
+   * - ss_cold
+     - 87.3 us
+     - 66.4 us
+   * - ff_hot
+     - 42.2 us
+     - 39.0 us
+   * - ss_hot
+     - 74.0 us
+     - 62.8 us
+   * - ff_cold
+     - 44.3 us
+     - 39.1 us
+
 The keeper bench now runs both cases in one transient, as two copies of the macro with their own
 supplies, and the keeper row holds the slower of the two. The second copy's stack nodes are set by
 ``.ic`` under the extracted netlist's flat names (``xkr1_n1``), because the sign-off does not map the
