@@ -1,6 +1,8 @@
 // Events of the start-up benches on the model, written as a wrdata-style table
 `timescale 1ns / 1ps
 
+// The event is a bit, not a string: Icarus 13 aborts (an eval_tree assertion) when a string
+// parameter is compared with a literal of another length.
 module sitter_bias_event #(
     parameter bit RAMP = 1'b0,         // 0: PWD falls at a steady supply; 1: VDD rises from 0 V, PWD low
     parameter real VDD = 1.8,

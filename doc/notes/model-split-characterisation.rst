@@ -38,6 +38,15 @@ With the span narrowed, the sign-off's run stopped the bench at ff_hot: only 7 s
 0.75 us there, and the loop's release ran with a maximum step of 100 ns. That run now takes a
 maximum step of 20 ns, which gives about 37 samples in the span at ff_hot.
 
+One harness for both events
+---------------------------
+
+The release and the ramp first had a harness each, which repeated the model's parameter list. They
+were merged into one module that takes the event as a parameter. A string parameter compared with
+``"pwd"`` made Icarus 13 abort while elaborating (an assertion in its expression evaluator on
+strings of unequal length), so the event is a bit (``RAMP``). The model bench gave the same
+figures to the last digit at all five corners before and after the merge.
+
 The model on the fast ramp
 --------------------------
 
