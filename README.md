@@ -30,7 +30,7 @@ sources and two cascoded sinks deliver 1 uA each.
 Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
 between the blocks taken from the extraction of the whole macro. The figures come from the
 sign-off's own tables of the release runs (`signoff run --release`) of `signoff/sitter_bias.toml`,
-`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 6c2064a. Each
+`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 2df494b. Each
 worst value is over the five corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and
 125 C) unless the row names fewer. The last six rows are the project's own.
 
@@ -86,7 +86,7 @@ once at the corner crossings that the five corners leave out, and with a 10 ms r
 
 ### Release
 
-The release bars were run once on each configuration, on commit 6c2064a:
+The release bars were run once on each configuration, on commit 2df494b:
 
 | Configuration | Verdict | What it judged |
 |---|---|---|
@@ -118,7 +118,7 @@ filter's capacitance as the replica's load. The filter's time constant comes fro
 loaded by bias_outputs and driven through the replica's resistance, and the mirror fits come from
 bias_outputs. The bench then runs the model in Icarus and the whole macro in ngspice on two events,
 the PWD release of the start-up bench and the 10 us VDD ramp, which no fit uses, and prints both
-start-up times of each. In the release runs on commit 6c2064a the model is within 0.46% of the
+start-up times of each. In the release runs on commit 2df494b the model is within 0.46% of the
 transistors on the release and within 3.3% on the ramp, where it settles about 1 us early because it waits only the loop delay measured
 at full supply (note Failures in the model's block-by-block characterisation).
 
