@@ -183,10 +183,10 @@ make datasheet        # a fresh sign-off, then the datasheet's curves and tables
 `.ci/run` installs the Debian packages the flow calls, checks that the simulator, Icarus, Magic,
 Netgen, KLayout and the kit are there, prints the open items and then runs `make setup check`. The
 machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone of commit dd8c033,
-with an empty HOME, took 5 min 14 s on 8 cores (30 CPU minutes, so about 15 minutes on 2 cores).
-It passed 129 unit tests and ended with the verdicts OPEN, PASS and PASS, and its tables were the
-same as those above. `make datasheet` takes about 5 minutes more, outside CI.
+`$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone of commit 8a602d7,
+with an empty HOME, took 9 min 59 s on 8 cores. It passed 157 unit tests and ended with the
+verdicts OPEN, PASS and PASS, and its tables were the same as those of the release runs above.
+`make datasheet` took 14 minutes more, outside CI, and `make crossings` 2.5 minutes.
 
 `signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
 the benches in `benches/` at each corner and over the mismatch samples, checks DRC, LVS and the
