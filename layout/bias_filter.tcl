@@ -51,14 +51,8 @@ proc bias_filter_draw {} {
     set half [expr {$segment / 2.0}]
     set rx 90.0
     set ry 37.8
-    set generator sky130_fd_pr__res_high_po_0p35
-    set values [magic::gencell_defaults $generator sky130 \
-        [list w 0.35 l $segment nx 22 viagb 100 viagt 100]]
-    set values [sky130::${generator}_check $values]
-    set cell [magic::gencell_makecell sky130::$generator {*}$values]
-    box values ${rx}um ${ry}um ${rx}um ${ry}um
-    getcell $cell 90 child 0 0
-    identify R
+    place_device R sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $segment nx 22 viagb 100 viagt 100] \
+        $rx $ry 90
     set pitch 0.83
     set body_low [expr {$ry - 8.715}]
     set left_end [expr {$rx - $half}]

@@ -4,13 +4,13 @@ units internal
 snap internal
 drc off
 
-# Draw a kit device with its generator and place its centre at x, y (um)
-proc place_device {name generator params x y} {
+# Draw a kit device with its generator and place its centre at x, y (um), turned by orientation
+proc place_device {name generator params x y {orientation ""}} {
     set values [magic::gencell_defaults $generator sky130 $params]
     set values [sky130::${generator}_check $values]
     set cell [magic::gencell_makecell sky130::$generator {*}$values]
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
     identify $name
     return $cell
 }
