@@ -383,15 +383,18 @@ proc bias_core_draw {} {
     bias_core_rect metal1 61.1 0.5 61.4 [expr {$y + 0.115}]
 
     # Buses and ports
-    port_pin VDD metal1 0 $vdd_rail 1.0 [expr {$vdd_rail + 1.0}] 1
-    port_pin VSS metal1 0 0 1.0 1.0 2
+    port_pin VDD metal1 0 $vdd_rail 1.0 [expr {$vdd_rail + 1.0}] 1 power inout
+    port_pin VSS metal1 0 0 1.0 1.0 2 ground inout
     set number 3
-    foreach net {PWD PWDB PWDD PWDBD PCORE PBIAS NBIAS VCASP VCASN} {
+    foreach {net use direction} {PWD signal input PWDB signal output PWDD signal output
+                                 PWDBD signal output PCORE analog inout PBIAS analog output
+                                 NBIAS analog output VCASP analog inout VCASN analog output} {
         set y [dict get $bias_core_buses $net]
         bias_core_rect metal1 [expr {[dict get $bias_core_reach $net] - 0.18}] [expr {$y - 0.15}] 61.9 [expr {$y + 0.15}]
         bias_core_via 61.73 $y
         bias_core_rect metal2 61.6 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
-        port_pin $net metal2 [expr {$width - 0.3}] [expr {$y - 0.15}] $width [expr {$y + 0.15}] $number
+        port_pin $net metal2 [expr {$width - 0.3}] [expr {$y - 0.15}] $width [expr {$y + 0.15}] $number \
+            $use $direction
         incr number
     }
 }

@@ -95,10 +95,13 @@ proc bias_filter_draw {} {
 
     # Ports
     set ring_left [expr {$left_end - 2.76}]
-    port_pin VDD metal2 111.2 [expr {$vdd_y - 0.2}] 111.6 [expr {$vdd_y + 0.2}] 1
-    port_pin VSS metal1 $ring_left [expr {$ry - 9.0}] [expr {$ring_left + 0.23}] [expr {$ry - 8.0}] 2
-    port_pin PBIAS metal2 [expr {$width - 0.4}] [expr {$pbias_y - 0.15}] $width [expr {$pbias_y + 0.15}] 3
-    port_pin PBIAS_F metal2 110.77 [expr {$island_y - 0.15}] 111.07 [expr {$island_y + 0.15}] 4
+    port_pin VDD metal2 111.2 [expr {$vdd_y - 0.2}] 111.6 [expr {$vdd_y + 0.2}] 1 power inout
+    port_pin VSS metal1 $ring_left [expr {$ry - 9.0}] [expr {$ring_left + 0.23}] [expr {$ry - 8.0}] 2 \
+        ground inout
+    port_pin PBIAS metal2 [expr {$width - 0.4}] [expr {$pbias_y - 0.15}] $width [expr {$pbias_y + 0.15}] 3 \
+        analog input
+    port_pin PBIAS_F metal2 110.77 [expr {$island_y - 0.15}] 111.07 [expr {$island_y + 0.15}] 4 \
+        analog output
 }
 
 bias_filter_draw

@@ -191,16 +191,16 @@ proc bias_outputs_draw {} {
     via_at via1 $edge_via [expr {$ys + 0.37}]
 
     # Ports in the subcircuit's order
-    port_pin VDD metal1 {*}$vdd_rail 1
-    port_pin VSS metal1 {*}$vss_rail 2
-    port_pin PWDD metal2 0 [expr {$ys + 0.19}] 0.53 [expr {$ys + 0.55}] 3
-    port_pin PBIAS_F metal2 0 [expr {$yp - 2.33}] 0.53 [expr {$yp - 1.97}] 4
-    port_pin VCASP metal2 0 [expr {$yc - 2.32}] 0.53 [expr {$yc - 1.96}] 5
-    port_pin VCASN metal2 0 [expr {$yk + 2.44}] 0.53 [expr {$yk + 2.8}] 6
-    port_pin ISRC0 metal2 0 [expr {$yc - 0.15}] 0.5 [expr {$yc + 0.15}] 7
-    port_pin ISRC1 metal2 [expr {$width - 0.5}] [expr {$yc - 0.15}] $width [expr {$yc + 0.15}] 8
-    port_pin ISNK0 metal2 0 [expr {$yk - 0.15}] 0.5 [expr {$yk + 0.15}] 9
-    port_pin ISNK1 metal2 [expr {$width - 0.5}] [expr {$yk - 0.15}] $width [expr {$yk + 0.15}] 10
+    port_pin VDD metal1 {*}$vdd_rail 1 power inout
+    port_pin VSS metal1 {*}$vss_rail 2 ground inout
+    port_pin PWDD metal2 0 [expr {$ys + 0.19}] 0.53 [expr {$ys + 0.55}] 3 signal input
+    port_pin PBIAS_F metal2 0 [expr {$yp - 2.33}] 0.53 [expr {$yp - 1.97}] 4 analog input
+    port_pin VCASP metal2 0 [expr {$yc - 2.32}] 0.53 [expr {$yc - 1.96}] 5 analog input
+    port_pin VCASN metal2 0 [expr {$yk + 2.44}] 0.53 [expr {$yk + 2.8}] 6 analog input
+    port_pin ISRC0 metal2 0 [expr {$yc - 0.15}] 0.5 [expr {$yc + 0.15}] 7 analog output
+    port_pin ISRC1 metal2 [expr {$width - 0.5}] [expr {$yc - 0.15}] $width [expr {$yc + 0.15}] 8 analog output
+    port_pin ISNK0 metal2 0 [expr {$yk - 0.15}] 0.5 [expr {$yk + 0.15}] 9 analog output
+    port_pin ISNK1 metal2 [expr {$width - 0.5}] [expr {$yk - 0.15}] $width [expr {$yk + 0.15}] 10 analog output
 }
 
 bias_outputs_draw

@@ -36,11 +36,19 @@ proc via_at {kind x y {width 0.26} {height 0.26}} {
     sky130::${kind}_draw
 }
 
-# Metal under a port's label, the label and its port number
-proc port_pin {name layer x1 y1 x2 y2 number} {
+# Metal under a port's label, the label and its port number, with the use (power, ground, signal
+# or analog) and the direction (input, output or inout) that the abstract gives the pin
+# Without a use and a direction a reader of the abstract takes the pin as a signal input.
+proc port_pin {name layer x1 y1 x2 y2 number {use ""} {direction ""}} {
     paint_box $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $number
+    if {$use ne ""} {
+        port use $use
+    }
+    if {$direction ne ""} {
+        port class $direction
+    }
 }
 
 # Tap ring 0.17 um wide inside x1 y1 x2 y2; the sides named in metal get mcon and metal1

@@ -80,15 +80,15 @@ proc sitter_bias_draw {} {
         paint_box metal2 [expr {$outputs_width - 0.3}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
     }
     set number 0
-    foreach {name layer x1 y1 x2 y2} [list \
-            VDD metal4 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] $height \
-            VSS metal4 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] $height \
-            PWD metal2 [expr {$right - 0.3}] [expr {$pwd_y - 0.15}] $right [expr {$pwd_y + 0.15}] \
-            ISRC0 metal2 [expr {$right - 0.3}] 16.15 $right 16.45 \
-            ISRC1 metal2 0.0 16.15 0.3 16.45 \
-            ISNK0 metal2 [expr {$right - 0.3}] 7.7 $right 8.0 \
-            ISNK1 metal2 0.0 7.7 0.3 8.0] {
-        port_pin $name $layer $x1 $y1 $x2 $y2 [incr number]
+    foreach {name use direction layer x1 y1 x2 y2} [list \
+            VDD power inout metal4 [lindex $vdd_x 0] 0.0 [lindex $vdd_x 1] $height \
+            VSS ground inout metal4 [lindex $vss_x 0] 0.0 [lindex $vss_x 1] $height \
+            PWD signal input metal2 [expr {$right - 0.3}] [expr {$pwd_y - 0.15}] $right [expr {$pwd_y + 0.15}] \
+            ISRC0 analog output metal2 [expr {$right - 0.3}] 16.15 $right 16.45 \
+            ISRC1 analog output metal2 0.0 16.15 0.3 16.45 \
+            ISNK0 analog output metal2 [expr {$right - 0.3}] 7.7 $right 8.0 \
+            ISNK1 analog output metal2 0.0 7.7 0.3 8.0] {
+        port_pin $name $layer $x1 $y1 $x2 $y2 [incr number] $use $direction
     }
 
     # Outline of the abstract: the generators' pwell, which is not written to GDS, reaches 0.04 um
