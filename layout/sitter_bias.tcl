@@ -91,6 +91,13 @@ proc sitter_bias_draw {} {
         port_pin $name $layer $x1 $y1 $x2 $y2 [incr number] $use $direction
     }
 
+    # Metal5 obstruction over the filter block, which keeps the chip's wires and its metal5 fill
+    # off the array's top plates (PBIAS_F). It stops short of the supply trunks, so that the
+    # chip's grid can still land on them from metal5. The kit locks its obstruction layers and
+    # Magic silently paints nothing on a locked layer, so the script unlocks obsm5 first.
+    tech unlock obsm5
+    paint_box obsm5 0.0 0.0 111.85 53.1
+
     # Outline of the abstract: the generators' pwell, which is not written to GDS, reaches 0.04 um
     # past the left edge, so the LEF takes the drawn outline instead of Magic's bounding box.
     box values 0 0 ${right}um ${height}um

@@ -1,8 +1,9 @@
 # Draw one block in batch and write its GDS into build/layout, or its LEF abstract with FORMAT=lef;
 # BLOCK names it.
 # A Tcl error would leave Magic at its prompt, so it is caught and ends the run with exit 1.
-# The abstract takes only the labelled areas as pins (-pinonly), so each pin stays on the metal
-# that the pin table names, and the rest of its net is written as obstruction.
+# The abstract hides the drawing (-hide): each metal is one obstruction with the pins cut out, so
+# that the chip routes nothing through the macro. The wells are left out (-nomaster), since the
+# generators' pwell reaches past the outline.
 set top_cell $env(BLOCK)
 set format gds
 if {[info exists env(FORMAT)]} {
@@ -16,7 +17,7 @@ if {[catch {
     file delete -force build/layout/$top_cell.$format
     switch $format {
         gds {gds write build/layout/$top_cell.gds}
-        lef {lef write build/layout/$top_cell.lef -pinonly}
+        lef {lef write build/layout/$top_cell.lef -hide -nomaster}
         default {error "no writer for $format"}
     }
 } message]} {

@@ -61,3 +61,8 @@ that lists the block), broke the build or gave a wrong view, and each is mended 
      - LEF: the abstract was 125.34 um wide with its origin 0.04 um left of the GDS's
      - Magic's bounding box holds the generators' pwell, which GDS does not carry and which reaches
        past the left edge. The macro sets its outline (``FIXED_BBOX``) to the drawn 125.3 x 94.1 um.
+   * - sitter_bias
+     - LEF: no metal5 obstruction over the filter's array, with no error in the build
+     - The kit locks Magic's obstruction layers, and Magic paints a locked layer silently not at
+       all. The macro's script unlocks ``obsm5`` before it paints it, and the abstract's unit tests
+       check that metal5 over the array is obstructed.
