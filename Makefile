@@ -54,7 +54,8 @@ picture: build/layout/sitter_bias.gds
 validate:
 	@for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 
-test:
+# The abstract's tests read the built LEF
+test: build/layout/sitter_bias.lef
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout wires validate
