@@ -152,20 +152,32 @@ metal4 and the MIM layer as outlines, so that the blocks under the array show.
 | bias_outputs | 90.6 x 25.57 | 2,316 |
 | sitter_bias (macro) | 125.3 x 94.1 | 11,791 |
 
-The blocks add up to more than the macro because the filter's array overlaps the core and the
-output mirrors. `make layout` also writes the macro's LEF abstract (`build/layout/sitter_bias.lef`,
-Magic's `lef write -pinonly`), with each pin on the metal that the pin table names and the rest of
-the metal as obstruction.
+The blocks add up to more than the macro because the filter's array overlaps the core and the output
+mirrors. `make layout` also writes the macro's LEF abstract (`build/layout/sitter_bias.lef`, Magic's
+`lef write -hide -nomaster`). Each pin carries the use and direction of the pin table, from the port
+helper of the layout scripts. Metal1 to metal4 are each one obstruction, as far as the layer's metal
+reaches, with the pins cut out, so that the chip routes nothing through the macro. The wells are
+left out, since the generators' pwell reaches 0.04 um past the left edge.
+
+On metal5 we obstruct the filter block's area, 111.85 um by 53.1 um from the lower-left corner, so
+that no wire of the chip and no metal5 fill lies over the array's top plates (PBIAS_F, the filter's
+high-impedance node). We chose this over a metal5 VDD shield because it leaves the drawn metal, the
+extraction and the signed-off figures as they are. The filter's corner needs no added capacitance.
+Magic writes the obstruction into the GDS as the kit's metal5 fill-drop layer (cmm5.waffleDrop). The
+obstruction stops 8.65 um short of the VSS trunk, so the chip's grid still lands on both supply
+trunks from metal5. An obstruction over the whole macro would stop OpenROAD's grid builder
+(PDN-0006). The abstract's unit tests read it in OpenROAD, check each pin's use and direction and
+the obstructions, and build a grid of metal4 and metal5 straps over the placed macro.
 
 ## Pins
 
 | Pin | Direction | Description | In the layout |
 |---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | metal4 trunk at the right edge |
-| VSS | ground | | metal4 trunk beside the VDD trunk |
+| VDD | supply | 1.62 to 1.98 V | metal4 trunk at the right edge (LEF: power, inout) |
+| VSS | ground | | metal4 trunk beside the VDD trunk (LEF: ground, inout) |
 | PWD | input | power-down, high turns the macro off; 1.8 V logic, no pull resistor | metal2, right edge |
-| ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V | metal2, right and left edge |
-| ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V | metal2, right and left edge |
+| ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V | metal2, right and left edge (LEF: analog output) |
+| ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V | metal2, right and left edge (LEF: analog output) |
 
 ## Running it
 
@@ -181,9 +193,9 @@ make datasheet        # a fresh sign-off, then the datasheet's curves and tables
 ```
 
 `.ci/run` installs the Debian packages the flow calls, checks that the simulator, Icarus, Magic,
-Netgen, KLayout and the kit are there, prints the open items and then runs `make setup check`. The
-machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the SKY130 PDK under
-`$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone of commit 8a602d7,
+Netgen, KLayout, OpenROAD and the kit are there, prints the open items and then runs `make setup
+check`. The machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD, the
+SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone of commit 8a602d7,
 with an empty HOME, took 9 min 59 s on 8 cores. It passed 157 unit tests and ended with the
 verdicts OPEN, PASS and PASS, and its tables were the same as those of the release runs above.
 `make datasheet` took 14 minutes more, outside CI, and `make crossings` 2.5 minutes.
@@ -207,5 +219,5 @@ whole macro extracted flat, and its area).
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, and the harness in which the model bench runs it on the PWD release and the VDD ramp |
-| `tests/` | unit tests of the measurements, the model and its bench, the wire loads and the datasheet's generator, their input cases, and the planted faults |
+| `tests/` | unit tests of the measurements, the model and its bench, the wire loads, the datasheet's generator and the LEF abstract, their input cases, and the planted faults |
 | `doc/` | the datasheet with its curves and their generator, the design review table, the notes on design failures, the records of the self-start attempts, the corner crossings and the layout picture with its script |
