@@ -444,7 +444,7 @@ def main(argv=None):
 
     # Measure every case before printing, so that a failure prints no figure at all.
     try:
-        if args.kind != "startup" and len(args.cases) != 1:
+        if args.kind not in ("startup", "startup_current") and len(args.cases) != 1:
             raise MeasureError(f"{args.kind} takes one case, got {len(args.cases)}")
         folder = run_folder(args.dir)
         lines = [line for case in args.cases for line in MEASURES[args.kind](folder, case)]
