@@ -249,6 +249,25 @@ def test_startup_current_guarded(tmp_path):
     assert values(lines, "iout_ua") == pytest.approx([1.0, 1.0, 1.0, 0.3])
 
 
+@pytest.mark.parametrize("first, second", [(3, 8), (8, 3)])
+def test_startup_current_prints_each_case_in_order(tmp_path, first, second):
+    for case, current in (("release", first), ("powerup", second)):
+        transient(tmp_path / f"{case}.txt", grid(100 * US), [constant(UA)] * 4,
+                  i_vdd_start=constant(current * NA), i_vss_start=constant(-current * NA))
+    result = run_cli("startup_current", "release", "powerup", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("i_start_na")]
+    assert [float(line.split("=")[1]) for line in lines] == [pytest.approx(first), pytest.approx(second)]
+
+
+def test_startup_current_missing_second_case_fails(tmp_path):
+    transient(tmp_path / "release.txt", grid(100 * US), [constant(UA)] * 4,
+              i_vdd_start=constant(3 * NA), i_vss_start=constant(-3 * NA))
+    result = run_cli("startup_current", "release", "powerup", folder=tmp_path)
+    assert result.returncode == 2
+    assert "i_start_na" not in result.stdout
+
+
 # Stuck, supply, line, noise
 
 def test_stuck_reports_largest_current_in_window(tmp_path):
