@@ -32,7 +32,7 @@ vmf1 half_empty esnk1 0
 * netlist's flat names (xkr1/n1 is xkr1_n1), which the sign-off does not map from the
 * schematic's at this depth, so this deck runs on the extracted bias_startup only.
 .ic v(xempty.xstart.k1)=0 v(xempty.xstart.k2)=0 v(xempty.xstart.k3)=0 v(xempty.xstart.k4)=0 v(xempty.xstart.k5)=0 v(xempty.xstart.k6)=0 v(xempty.xstart.k7)=0
-.ic v(xempty.xstart.k8)=0 v(xempty.xstart.k9)=0 v(xempty.xstart.k10)=0 v(xempty.xstart.k11)=0 v(xempty.xstart.k12)=0 v(xempty.xstart.k13)=0
+.ic v(xempty.xstart.k8)=0 v(xempty.xstart.k9)=0
 .ic v(xempty.xstart.xkr1_n1)=0 v(xempty.xstart.xkr1_n2)=0 v(xempty.xstart.xkr1_n3)=0 v(xempty.xstart.xkr1_n4)=0 v(xempty.xstart.xkr1_n5)=0 v(xempty.xstart.xkr1_n6)=0 v(xempty.xstart.xkr1_n7)=0 v(xempty.xstart.xkr1_n8)=0 v(xempty.xstart.xkr1_n9)=0
 .ic v(xempty.xstart.xkr2_n1)=0 v(xempty.xstart.xkr2_n2)=0 v(xempty.xstart.xkr2_n3)=0 v(xempty.xstart.xkr2_n4)=0 v(xempty.xstart.xkr2_n5)=0 v(xempty.xstart.xkr2_n6)=0 v(xempty.xstart.xkr2_n7)=0 v(xempty.xstart.xkr2_n8)=0 v(xempty.xstart.xkr2_n9)=0
 .ic v(xempty.xstart.xkr3_n1)=0 v(xempty.xstart.xkr3_n2)=0 v(xempty.xstart.xkr3_n3)=0 v(xempty.xstart.xkr3_n4)=0 v(xempty.xstart.xkr3_n5)=0 v(xempty.xstart.xkr3_n6)=0 v(xempty.xstart.xkr3_n7)=0 v(xempty.xstart.xkr3_n8)=0 v(xempty.xstart.xkr3_n9)=0
@@ -43,10 +43,6 @@ vmf1 half_empty esnk1 0
 .ic v(xempty.xstart.xkr8_n1)=0 v(xempty.xstart.xkr8_n2)=0 v(xempty.xstart.xkr8_n3)=0 v(xempty.xstart.xkr8_n4)=0 v(xempty.xstart.xkr8_n5)=0 v(xempty.xstart.xkr8_n6)=0 v(xempty.xstart.xkr8_n7)=0 v(xempty.xstart.xkr8_n8)=0 v(xempty.xstart.xkr8_n9)=0
 .ic v(xempty.xstart.xkr9_n1)=0 v(xempty.xstart.xkr9_n2)=0 v(xempty.xstart.xkr9_n3)=0 v(xempty.xstart.xkr9_n4)=0 v(xempty.xstart.xkr9_n5)=0 v(xempty.xstart.xkr9_n6)=0 v(xempty.xstart.xkr9_n7)=0 v(xempty.xstart.xkr9_n8)=0 v(xempty.xstart.xkr9_n9)=0
 .ic v(xempty.xstart.xkr10_n1)=0 v(xempty.xstart.xkr10_n2)=0 v(xempty.xstart.xkr10_n3)=0 v(xempty.xstart.xkr10_n4)=0 v(xempty.xstart.xkr10_n5)=0 v(xempty.xstart.xkr10_n6)=0 v(xempty.xstart.xkr10_n7)=0 v(xempty.xstart.xkr10_n8)=0 v(xempty.xstart.xkr10_n9)=0
-.ic v(xempty.xstart.xkr11_n1)=0 v(xempty.xstart.xkr11_n2)=0 v(xempty.xstart.xkr11_n3)=0 v(xempty.xstart.xkr11_n4)=0 v(xempty.xstart.xkr11_n5)=0 v(xempty.xstart.xkr11_n6)=0 v(xempty.xstart.xkr11_n7)=0 v(xempty.xstart.xkr11_n8)=0 v(xempty.xstart.xkr11_n9)=0
-.ic v(xempty.xstart.xkr12_n1)=0 v(xempty.xstart.xkr12_n2)=0 v(xempty.xstart.xkr12_n3)=0 v(xempty.xstart.xkr12_n4)=0 v(xempty.xstart.xkr12_n5)=0 v(xempty.xstart.xkr12_n6)=0 v(xempty.xstart.xkr12_n7)=0 v(xempty.xstart.xkr12_n8)=0 v(xempty.xstart.xkr12_n9)=0
-.ic v(xempty.xstart.xkr13_n1)=0 v(xempty.xstart.xkr13_n2)=0 v(xempty.xstart.xkr13_n3)=0 v(xempty.xstart.xkr13_n4)=0 v(xempty.xstart.xkr13_n5)=0 v(xempty.xstart.xkr13_n6)=0 v(xempty.xstart.xkr13_n7)=0 v(xempty.xstart.xkr13_n8)=0 v(xempty.xstart.xkr13_n9)=0
-.ic v(xempty.xstart.xkr14_n1)=0 v(xempty.xstart.xkr14_n2)=0 v(xempty.xstart.xkr14_n3)=0 v(xempty.xstart.xkr14_n4)=0 v(xempty.xstart.xkr14_n5)=0 v(xempty.xstart.xkr14_n6)=0 v(xempty.xstart.xkr14_n7)=0 v(xempty.xstart.xkr14_n8)=0 v(xempty.xstart.xkr14_n9)=0
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-# Start-up: keeper serpentine, kick and reset devices, coupling capacitor on CTRL
+# Start-up: thick-oxide keeper serpentine, kick and reset devices, coupling capacitor on CTRL
 load bias_startup
 
 # NMOS with guard 0, placed by the left end and top of its diffusion
@@ -18,21 +18,21 @@ proc bias_startup_nmos {name w l gate_side left top} {
 
 proc bias_startup_draw {} {
     set columns 5
-    set rows 28
+    set rows 20
     set x_pitch 20.29
-    set y_pitch 0.8
-    set x0 11.11
-    set y0 1.2
+    set y_pitch 1.1
+    set x0 11.25
+    set y0 1.9
     set x_last [expr {$x0 + ($columns - 1) * $x_pitch}]
     set y_last [expr {$y0 + ($rows - 1) * $y_pitch}]
     set c0 104.9
     set width [expr {$c0 + 7.255}]
     set height 26.7
 
-    # Keeper: 20 um devices abutted into rows, neighbours share their source and drain
+    # Keeper: thick-oxide 20 um devices abutted into rows, neighbours share their source and drain
     # Only the top row has gate contacts, which move its diffusion 0.18 um below the cell
     # origin; poly between the rows ties every gate to them.
-    set pfet sky130_fd_pr__pfet_01v8
+    set keeper_device sky130_fd_pr__pfet_g5v0d10v5
     set inner ""
     set contacted ""
     for {set r 0} {$r < $rows} {incr r} {
@@ -42,13 +42,13 @@ proc bias_startup_draw {} {
             set name xk_${r}_$j
             if {$r < $rows - 1} {
                 if {$inner eq ""} {
-                    set inner [place_device $name $pfet {w 0.5 l 20 nf 1 guard 0 topc 0 botc 0} $x $y]
+                    set inner [place_device $name $keeper_device {w 0.5 l 20 nf 1 guard 0 topc 0 botc 0} $x $y]
                 } else {
                     place_copy $inner $name $x $y
                 }
                 paint_box poly [expr {$x - 10}] [expr {$y + 0.3}] [expr {$x + 10}] [expr {$y + $y_pitch - 0.3}]
             } elseif {$contacted eq ""} {
-                set contacted [place_device $name $pfet {w 0.5 l 20 nf 1 guard 0 topc 1 botc 0} $x [expr {$y + 0.18}]]
+                set contacted [place_device $name $keeper_device {w 0.5 l 20 nf 1 guard 0 topc 1 botc 0} $x [expr {$y + 0.18}]]
             } else {
                 place_copy $contacted $name $x [expr {$y + 0.18}]
             }
@@ -74,8 +74,13 @@ proc bias_startup_draw {} {
     paint_box metal1 [expr {$x0 - 9.98}] $gate_low [expr {$x0 - 9.6}] $height
 
     # Keeper well and n-tap ring on the VDD rail
-    paint_box nwell 0.07 0.07 [expr {$x_last + 11.04}] [expr {$y_last + 1.485}]
-    tap_ring nsubdiff nsubdiffcont 0.25 0.25 [expr {$x_last + 10.86}] [expr {$y_last + 1.305}] {bottom}
+    # The well starts 0.7 um up, so that in the macro it keeps 2 um from the core's thin-oxide well
+    # below (nwell.8); it encloses the thick-oxide tap and diffusion by 0.33 um.
+    set well_right [expr {$x_last + 11.17}]
+    set well_top [expr {$y_last + 1.635}]
+    paint_box nwell 0.07 0.7 $well_right $well_top
+    tap_ring mvnsubdiff mvnsubdiffcont 0.4 1.03 [expr {$well_right - 0.33}] [expr {$well_top - 0.33}] {bottom}
+    paint_box metal1 0 0.5 [expr {$well_right - 0.33}] 1.0
 
     # Threshold device and reset, drains on CTRL in the middle
     bias_startup_nmos xmt 1 4 top $c0 25.4
@@ -102,20 +107,25 @@ proc bias_startup_draw {} {
     # NMOS p-tap ring, its top side in the VSS rail
     tap_ring psubdiff psubdiffcont [expr {$c0 - 0.87}] 18.09 [expr {$c0 + 7.13}] 26.43 {left right top}
 
-    # Coupling capacitor under the NMOS group, its top edge fixed
-    set cap_side 6
+    # Coupling capacitor under the NMOS group, its top and left edges fixed
+    # The generator draws the plate 0.73 um left of the cell's centre.
+    set cap_side 4
     set cap_top 15.5
-    set cx [expr {$c0 + 2.76}]
+    set cap_left [expr {$c0 - 0.97}]
+    set cx [expr {$cap_left + $cap_side / 2.0 + 0.73}]
     set cy [expr {$cap_top - $cap_side / 2.0}]
     place_device xcc sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cx $cy
 
     # Bypass from the first row (k1) to CTRL, gate on the second (k2), in its own well on VDD
-    set bx [expr {$c0 + 1.6}]
-    set by 2.6
-    place_device xkf $pfet {w 0.5 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100} $bx $by
-    paint_box metal1 [expr {$bx - 1.0}] 0.3 [expr {$bx + 1.0}] [expr {$by - 0.85}]
+    # Thin oxide may not sit in the keeper's thick-oxide well (diff/tap.21), and the two wells
+    # keep 2 um apart (nwell.8). The bypass's own well reaches 1.48 um either side of it, so it
+    # stands 3.52 um right of the keeper's well, its diffusion level with k1.
     set k1_y [expr {$y0 + 1.5 * $y_pitch}]
     set k2_y [expr {$y0 + 3.5 * $y_pitch}]
+    set bx [expr {$well_right + 3.52}]
+    set by [expr {$k1_y + 0.2}]
+    place_device xkf sky130_fd_pr__pfet_01v8 {w 0.5 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100} $bx $by
+    paint_box metal1 [expr {$bx - 1.0}] 0.3 [expr {$bx + 1.0}] [expr {$by - 0.85}]
     paint_box metal1 [expr {$x_last + 10.03}] [expr {$k1_y - 0.15}] [expr {$bx - 0.53}] [expr {$k1_y + 0.15}]
     paint_box metal1 [expr {$x_last + 10.03}] [expr {$k2_y - 0.15}] [expr {$bx + 0.3}] [expr {$k2_y + 0.15}]
     paint_box metal1 [expr {$bx - 0.3}] [expr {$by + 0.275}] [expr {$bx + 0.3}] [expr {$k2_y + 0.15}]
@@ -160,14 +170,14 @@ proc bias_startup_draw {} {
     paint_box metal2 [expr {$c0 + 6.185}] 22.25 $width 22.55
 
     # Rails and ports in the subcircuit's order
-    port_pin VDD metal1 0 0 $width 0.5 1
-    port_pin VSS metal1 0 [expr {$height - 0.5}] $width $height 2
+    port_pin VDD metal1 0 0 $width 0.5 1 power inout
+    port_pin VSS metal1 0 [expr {$height - 0.5}] $width $height 2 ground inout
     set edge [expr {$width - 0.5}]
-    port_pin PWDD metal2 $edge 25.52 $width 25.83 3
-    port_pin PWDBD metal2 $edge 16.15 $width 16.45 4
-    port_pin PCORE metal2 $edge 23.05 $width 23.35 5
-    port_pin VCASP metal2 $edge 22.25 $width 22.55 6
-    port_pin NBIAS metal2 $edge 26.15 $width 26.45 7
+    port_pin PWDD metal2 $edge 25.52 $width 25.83 3 signal input
+    port_pin PWDBD metal2 $edge 16.15 $width 16.45 4 signal input
+    port_pin PCORE metal2 $edge 23.05 $width 23.35 5 analog inout
+    port_pin VCASP metal2 $edge 22.25 $width 22.55 6 analog inout
+    port_pin NBIAS metal2 $edge 26.15 $width 26.45 7 analog input
 }
 
 bias_startup_draw
