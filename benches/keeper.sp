@@ -3,7 +3,9 @@
 
 .csparam t_event=0
 
-* two copies of the macro, each with its own supply: the keeper stack charged, and not charged yet
+* Two copies of the macro, each with its own supply. In the first the keeper stack is charged
+* and the keeper fires the kick. In the second every node of the stack starts at VSS, and the
+* bypass xkf fires it while the stack charges.
 vsup sup 0 {vdd}
 rsup sup vdd 10
 vpwd pwdsrc 0 0
@@ -11,45 +13,45 @@ rpwd pwdsrc pwd 1k
 xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
 .include benches/outputs_held.spice
 
-vsup_empty sup_empty 0 {vdd}
-rsup_empty sup_empty vdd_empty 10
-vpwd_empty pwdsrc_empty 0 0
-rpwd_empty pwdsrc_empty pwd_empty 1k
-xempty vdd_empty 0 pwd_empty esrc0 esrc1 esnk0 esnk1 sitter_bias
-ehalf_empty half_empty 0 sup_empty 0 0.5
-vme0 half_empty esrc0 0
-vme1 half_empty esrc1 0
-vmf0 half_empty esnk0 0
-vmf1 half_empty esnk1 0
+vsup_bypass sup_bypass 0 {vdd}
+rsup_bypass sup_bypass vdd_bypass 10
+vpwd_bypass pwdsrc_bypass 0 0
+rpwd_bypass pwdsrc_bypass pwd_bypass 1k
+xbypass vdd_bypass 0 pwd_bypass esrc0 esrc1 esnk0 esnk1 sitter_bias
+ehalf_bypass half_bypass 0 sup_bypass 0 0.5
+vme0 half_bypass esrc0 0
+vme1 half_bypass esrc1 0
+vmf0 half_bypass esnk0 0
+vmf1 half_bypass esnk1 0
 
 * dead loop: the operating point holds these nets, then the transient lets them go
 .ic v(xdut.pcore)={vdd} v(xdut.vcasp)={vdd} v(xdut.nbias)=0 v(xdut.vcasn)=0 v(xdut.xstart.ctrl)=0
 .ic v(xdut.xpath.pbias)={vdd} v(xdut.xpath.pbias_f)={vdd}
-.ic v(xempty.pcore)={vdd} v(xempty.vcasp)={vdd} v(xempty.nbias)=0 v(xempty.vcasn)=0 v(xempty.xstart.ctrl)=0
-.ic v(xempty.xpath.pbias)={vdd} v(xempty.xpath.pbias_f)={vdd}
+.ic v(xbypass.pcore)={vdd} v(xbypass.vcasp)={vdd} v(xbypass.nbias)=0 v(xbypass.vcasn)=0 v(xbypass.xstart.ctrl)=0
+.ic v(xbypass.xpath.pbias)={vdd} v(xbypass.xpath.pbias_f)={vdd}
 
 * Every node of the second keeper stack starts at VSS. The row nodes carry the extracted
 * netlist's flat names (xkr1/n1 is xkr1_n1), which the sign-off does not map from the
 * schematic's at this depth, so this deck runs on the extracted bias_startup only.
-.ic v(xempty.xstart.k1)=0 v(xempty.xstart.k2)=0 v(xempty.xstart.k3)=0 v(xempty.xstart.k4)=0 v(xempty.xstart.k5)=0 v(xempty.xstart.k6)=0 v(xempty.xstart.k7)=0
-.ic v(xempty.xstart.k8)=0 v(xempty.xstart.k9)=0
-.ic v(xempty.xstart.xkr1_n1)=0 v(xempty.xstart.xkr1_n2)=0 v(xempty.xstart.xkr1_n3)=0 v(xempty.xstart.xkr1_n4)=0 v(xempty.xstart.xkr1_n5)=0 v(xempty.xstart.xkr1_n6)=0 v(xempty.xstart.xkr1_n7)=0 v(xempty.xstart.xkr1_n8)=0 v(xempty.xstart.xkr1_n9)=0
-.ic v(xempty.xstart.xkr2_n1)=0 v(xempty.xstart.xkr2_n2)=0 v(xempty.xstart.xkr2_n3)=0 v(xempty.xstart.xkr2_n4)=0 v(xempty.xstart.xkr2_n5)=0 v(xempty.xstart.xkr2_n6)=0 v(xempty.xstart.xkr2_n7)=0 v(xempty.xstart.xkr2_n8)=0 v(xempty.xstart.xkr2_n9)=0
-.ic v(xempty.xstart.xkr3_n1)=0 v(xempty.xstart.xkr3_n2)=0 v(xempty.xstart.xkr3_n3)=0 v(xempty.xstart.xkr3_n4)=0 v(xempty.xstart.xkr3_n5)=0 v(xempty.xstart.xkr3_n6)=0 v(xempty.xstart.xkr3_n7)=0 v(xempty.xstart.xkr3_n8)=0 v(xempty.xstart.xkr3_n9)=0
-.ic v(xempty.xstart.xkr4_n1)=0 v(xempty.xstart.xkr4_n2)=0 v(xempty.xstart.xkr4_n3)=0 v(xempty.xstart.xkr4_n4)=0 v(xempty.xstart.xkr4_n5)=0 v(xempty.xstart.xkr4_n6)=0 v(xempty.xstart.xkr4_n7)=0 v(xempty.xstart.xkr4_n8)=0 v(xempty.xstart.xkr4_n9)=0
-.ic v(xempty.xstart.xkr5_n1)=0 v(xempty.xstart.xkr5_n2)=0 v(xempty.xstart.xkr5_n3)=0 v(xempty.xstart.xkr5_n4)=0 v(xempty.xstart.xkr5_n5)=0 v(xempty.xstart.xkr5_n6)=0 v(xempty.xstart.xkr5_n7)=0 v(xempty.xstart.xkr5_n8)=0 v(xempty.xstart.xkr5_n9)=0
-.ic v(xempty.xstart.xkr6_n1)=0 v(xempty.xstart.xkr6_n2)=0 v(xempty.xstart.xkr6_n3)=0 v(xempty.xstart.xkr6_n4)=0 v(xempty.xstart.xkr6_n5)=0 v(xempty.xstart.xkr6_n6)=0 v(xempty.xstart.xkr6_n7)=0 v(xempty.xstart.xkr6_n8)=0 v(xempty.xstart.xkr6_n9)=0
-.ic v(xempty.xstart.xkr7_n1)=0 v(xempty.xstart.xkr7_n2)=0 v(xempty.xstart.xkr7_n3)=0 v(xempty.xstart.xkr7_n4)=0 v(xempty.xstart.xkr7_n5)=0 v(xempty.xstart.xkr7_n6)=0 v(xempty.xstart.xkr7_n7)=0 v(xempty.xstart.xkr7_n8)=0 v(xempty.xstart.xkr7_n9)=0
-.ic v(xempty.xstart.xkr8_n1)=0 v(xempty.xstart.xkr8_n2)=0 v(xempty.xstart.xkr8_n3)=0 v(xempty.xstart.xkr8_n4)=0 v(xempty.xstart.xkr8_n5)=0 v(xempty.xstart.xkr8_n6)=0 v(xempty.xstart.xkr8_n7)=0 v(xempty.xstart.xkr8_n8)=0 v(xempty.xstart.xkr8_n9)=0
-.ic v(xempty.xstart.xkr9_n1)=0 v(xempty.xstart.xkr9_n2)=0 v(xempty.xstart.xkr9_n3)=0 v(xempty.xstart.xkr9_n4)=0 v(xempty.xstart.xkr9_n5)=0 v(xempty.xstart.xkr9_n6)=0 v(xempty.xstart.xkr9_n7)=0 v(xempty.xstart.xkr9_n8)=0 v(xempty.xstart.xkr9_n9)=0
-.ic v(xempty.xstart.xkr10_n1)=0 v(xempty.xstart.xkr10_n2)=0 v(xempty.xstart.xkr10_n3)=0 v(xempty.xstart.xkr10_n4)=0 v(xempty.xstart.xkr10_n5)=0 v(xempty.xstart.xkr10_n6)=0 v(xempty.xstart.xkr10_n7)=0 v(xempty.xstart.xkr10_n8)=0 v(xempty.xstart.xkr10_n9)=0
+.ic v(xbypass.xstart.k1)=0 v(xbypass.xstart.k2)=0 v(xbypass.xstart.k3)=0 v(xbypass.xstart.k4)=0 v(xbypass.xstart.k5)=0 v(xbypass.xstart.k6)=0 v(xbypass.xstart.k7)=0
+.ic v(xbypass.xstart.k8)=0 v(xbypass.xstart.k9)=0
+.ic v(xbypass.xstart.xkr1_n1)=0 v(xbypass.xstart.xkr1_n2)=0 v(xbypass.xstart.xkr1_n3)=0 v(xbypass.xstart.xkr1_n4)=0 v(xbypass.xstart.xkr1_n5)=0 v(xbypass.xstart.xkr1_n6)=0 v(xbypass.xstart.xkr1_n7)=0 v(xbypass.xstart.xkr1_n8)=0 v(xbypass.xstart.xkr1_n9)=0
+.ic v(xbypass.xstart.xkr2_n1)=0 v(xbypass.xstart.xkr2_n2)=0 v(xbypass.xstart.xkr2_n3)=0 v(xbypass.xstart.xkr2_n4)=0 v(xbypass.xstart.xkr2_n5)=0 v(xbypass.xstart.xkr2_n6)=0 v(xbypass.xstart.xkr2_n7)=0 v(xbypass.xstart.xkr2_n8)=0 v(xbypass.xstart.xkr2_n9)=0
+.ic v(xbypass.xstart.xkr3_n1)=0 v(xbypass.xstart.xkr3_n2)=0 v(xbypass.xstart.xkr3_n3)=0 v(xbypass.xstart.xkr3_n4)=0 v(xbypass.xstart.xkr3_n5)=0 v(xbypass.xstart.xkr3_n6)=0 v(xbypass.xstart.xkr3_n7)=0 v(xbypass.xstart.xkr3_n8)=0 v(xbypass.xstart.xkr3_n9)=0
+.ic v(xbypass.xstart.xkr4_n1)=0 v(xbypass.xstart.xkr4_n2)=0 v(xbypass.xstart.xkr4_n3)=0 v(xbypass.xstart.xkr4_n4)=0 v(xbypass.xstart.xkr4_n5)=0 v(xbypass.xstart.xkr4_n6)=0 v(xbypass.xstart.xkr4_n7)=0 v(xbypass.xstart.xkr4_n8)=0 v(xbypass.xstart.xkr4_n9)=0
+.ic v(xbypass.xstart.xkr5_n1)=0 v(xbypass.xstart.xkr5_n2)=0 v(xbypass.xstart.xkr5_n3)=0 v(xbypass.xstart.xkr5_n4)=0 v(xbypass.xstart.xkr5_n5)=0 v(xbypass.xstart.xkr5_n6)=0 v(xbypass.xstart.xkr5_n7)=0 v(xbypass.xstart.xkr5_n8)=0 v(xbypass.xstart.xkr5_n9)=0
+.ic v(xbypass.xstart.xkr6_n1)=0 v(xbypass.xstart.xkr6_n2)=0 v(xbypass.xstart.xkr6_n3)=0 v(xbypass.xstart.xkr6_n4)=0 v(xbypass.xstart.xkr6_n5)=0 v(xbypass.xstart.xkr6_n6)=0 v(xbypass.xstart.xkr6_n7)=0 v(xbypass.xstart.xkr6_n8)=0 v(xbypass.xstart.xkr6_n9)=0
+.ic v(xbypass.xstart.xkr7_n1)=0 v(xbypass.xstart.xkr7_n2)=0 v(xbypass.xstart.xkr7_n3)=0 v(xbypass.xstart.xkr7_n4)=0 v(xbypass.xstart.xkr7_n5)=0 v(xbypass.xstart.xkr7_n6)=0 v(xbypass.xstart.xkr7_n7)=0 v(xbypass.xstart.xkr7_n8)=0 v(xbypass.xstart.xkr7_n9)=0
+.ic v(xbypass.xstart.xkr8_n1)=0 v(xbypass.xstart.xkr8_n2)=0 v(xbypass.xstart.xkr8_n3)=0 v(xbypass.xstart.xkr8_n4)=0 v(xbypass.xstart.xkr8_n5)=0 v(xbypass.xstart.xkr8_n6)=0 v(xbypass.xstart.xkr8_n7)=0 v(xbypass.xstart.xkr8_n8)=0 v(xbypass.xstart.xkr8_n9)=0
+.ic v(xbypass.xstart.xkr9_n1)=0 v(xbypass.xstart.xkr9_n2)=0 v(xbypass.xstart.xkr9_n3)=0 v(xbypass.xstart.xkr9_n4)=0 v(xbypass.xstart.xkr9_n5)=0 v(xbypass.xstart.xkr9_n6)=0 v(xbypass.xstart.xkr9_n7)=0 v(xbypass.xstart.xkr9_n8)=0 v(xbypass.xstart.xkr9_n9)=0
+.ic v(xbypass.xstart.xkr10_n1)=0 v(xbypass.xstart.xkr10_n2)=0 v(xbypass.xstart.xkr10_n3)=0 v(xbypass.xstart.xkr10_n4)=0 v(xbypass.xstart.xkr10_n5)=0 v(xbypass.xstart.xkr10_n6)=0 v(xbypass.xstart.xkr10_n7)=0 v(xbypass.xstart.xkr10_n8)=0 v(xbypass.xstart.xkr10_n9)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vms0#branch vms1#branch vmk0#branch vmk1#branch xdut.xpath.pbias_f xdut.nbias xdut.xstart.ctrl
-save vme0#branch vme1#branch vmf0#branch vmf1#branch xempty.xpath.pbias_f xempty.nbias xempty.xstart.ctrl
+save vme0#branch vme1#branch vmf0#branch vmf1#branch xbypass.xpath.pbias_f xbypass.nbias xbypass.xstart.ctrl
 tran 100n 300u 0 500n
 
 let isrc0 = -i(vms0)
@@ -59,17 +61,17 @@ let isnk1 = i(vmk1)
 let pbias_f = v(xdut.xpath.pbias_f)
 let nbias = v(xdut.nbias)
 let ctrl = v(xdut.xstart.ctrl)
-wrdata keeper_charged.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias ctrl
-print t_event > keeper_charged.event
+wrdata keeper.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias ctrl
+print t_event > keeper.event
 
 let isrc0 = -i(vme0)
 let isrc1 = -i(vme1)
 let isnk0 = i(vmf0)
 let isnk1 = i(vmf1)
-let pbias_f = v(xempty.xpath.pbias_f)
-let nbias = v(xempty.nbias)
-let ctrl = v(xempty.xstart.ctrl)
-wrdata keeper_empty.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias ctrl
-print t_event > keeper_empty.event
+let pbias_f = v(xbypass.xpath.pbias_f)
+let nbias = v(xbypass.nbias)
+let ctrl = v(xbypass.xstart.ctrl)
+wrdata bypass.txt isrc0 isrc1 isnk0 isnk1 pbias_f nbias ctrl
+print t_event > bypass.event
 .endc
 .end
