@@ -70,3 +70,7 @@ capacitor's current falls with the slope of the ramp while the keeper stack char
 millisecond, so on those the keeper takes over. A loop that stops while the supply stays up is
 started by the keeper alone, and the keeper row covers that case with the stack charged and with
 the stack not charged yet (note Keeper too slow while its stack is not charged).
+
+The 14 rows of thin-oxide devices were later replaced by ten rows of thick oxide and the coupling
+capacitor by a 4 x 4 um one (note Start-up current after a power-up), which holds the gates on VSS
+and the reasoning above.

@@ -116,3 +116,8 @@ The keeper bench now runs both cases in one transient, as two copies of the macr
 supplies, and the keeper row holds the slower of the two. The second copy's stack nodes are set by
 ``.ic`` under the extracted netlist's flat names (``xkr1_n1``), because the sign-off does not map the
 schematic's names at that depth. The deck therefore runs on the extracted bias_startup only.
+
+The stack was later changed to ten rows of thick-oxide devices, with a 4 x 4 um coupling
+capacitor, to cut the charge it draws after a power-up (note Start-up current after a power-up).
+The bypass stays, and in the sign-off run of commit d3fbbb2 its case took 63.8 us at ss_cold against
+88.6 us for the keeper with its stack charged.
