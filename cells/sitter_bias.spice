@@ -10,7 +10,7 @@
 xcore VDD VSS PWD PWDB PWDD PWDBD PCORE PBIAS NBIAS VCASP VCASN bias_core
 xfilt VDD VSS PBIAS PBIAS_F bias_filter
 xout VDD VSS PWDD PBIAS_F VCASP VCASN ISRC0 ISRC1 ISNK0 ISNK1 bias_outputs
-xwires VSS PCORE NBIAS VCASP VCASN PBIAS PBIAS_F PWDD PWDBD sitter_bias_wires
+xwires VDD VSS PCORE NBIAS VCASP VCASN PBIAS PBIAS_F PWDD PWDBD sitter_bias_wires
 .ends sitter_bias_path
 
 .subckt sitter_bias VDD VSS PWD ISRC0 ISRC1 ISNK0 ISNK1
