@@ -13,12 +13,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import (LIVE_MAX, LIVE_MIN, NOISE_FREQUENCY, OUTPUTS, SUPPLY_FREQUENCIES,  # noqa: E402
-                     MeasureError, loglog_at, read_pairs, read_supply_rejection, read_waveform,
-                     supply_change_at)
+from measure import (LIVE_MAX, LIVE_MIN, NOISE_FREQUENCY, OUTPUTS, MeasureError, loglog_at,  # noqa: E402
+                     read_pairs, read_supply_rejection, read_waveform, supply_change_at)
 
 CONFIG = "doc/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/sitter_bias.toml"
+MACRO_CONFIG = "signoff/sitter_bias_macro.toml"
 VALUES = ROOT / "build" / "signoff" / "sitter_bias" / "spec" / "values.csv"
 RUNS = ROOT / "build" / "datasheet" / "runs"
 DOCUMENT = ROOT / "doc" / "datasheet.md"
@@ -38,11 +38,13 @@ SETTLE_SPAN = 10e-6
 SETTLE_TOLERANCE = 1e-3
 NOISE_BAND = (10e3, 1e6)
 SUPPLY_BAND = (10.0, 10e6)
+SUPPLY_MARKS = (1e3, 100e3, 10e6)
 PERCENT_OF_1UA = 10.0
 NOISE_LIMIT_PA = 2.0
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 SIZE = (6.4, 4.0)
+TALL = (6.4, 6.4)
 DPI = 100
 STYLES = ("-", "--", ":")
 LABELS = {name: name.upper() for name in OUTPUTS}
@@ -52,6 +54,13 @@ WIDE = {"linewidth": 3.2, "alpha": 0.45}
 NARROW = {"linewidth": 1.2}
 LOOKS = {"isrc0": WIDE, "isrc1": NARROW, "isnk0": WIDE, "isnk1": NARROW}
 KIND_COLOURS = {"isrc0": "C0", "isrc1": "C0", "isnk0": "C3", "isnk1": "C3"}
+
+# Netlists of the supply rejection curve
+Netlist = namedtuple("Netlist", "config label words")
+SUPPLY_NETLISTS = {
+    "macro": Netlist(MACRO_CONFIG, "flat macro", "the whole macro extracted flat, with every coupling"),
+    "blocks": Netlist(CONFIG, "blocks", "the extracted blocks joined by the wire loads between them"),
+}
 
 Characteristic = namedtuple("Characteristic", "label typical spread conditions nominal netlist",
                             defaults=("extracted",))
@@ -233,8 +242,7 @@ def read_supply_response(folder):
     for name in OUTPUTS:
         outputs[name] = {
             "na_per_v": [value * 1e9 for value in wave.columns[name]],
-            "marked": {frequency: supply_change_at(wave, name, frequency) * 1e9
-                       for frequency, _ in SUPPLY_FREQUENCIES},
+            "marked": {frequency: supply_change_at(wave, name, frequency) * 1e9 for frequency in SUPPLY_MARKS},
         }
     return {"frequency": wave.scale, "outputs": outputs}
 
@@ -285,17 +293,29 @@ def power_cycle_table(times, source):
     return "\n".join(lines) + "\n"
 
 
+def frequency_words(frequency):
+    if frequency >= 1e6:
+        return f"{frequency / 1e6:g} MHz"
+    return f"{frequency / 1e3:g} kHz"
+
+
 def supply_rejection_table(responses, source):
-    corners = list(responses)
+    """Rows of each output at each marked frequency, one for each netlist, in the order of `responses`."""
+    corners = list(next(iter(responses.values())))
+    for netlist, response in responses.items():
+        if list(response) != corners:
+            raise DatasheetError(f"the {netlist} runs are at {', '.join(response)}, not {', '.join(corners)}")
     lines = [f"From {source}. Each figure is the change of the output current per volt of VDD, in nA/V "
              "(10 nA/V is 1 %/V of 1 uA).", "",
-             "| Output | Frequency | " + " | ".join(corners) + " |",
-             "|---|---|" + "---|" * len(corners)]
+             "| Output | Frequency | Netlist | " + " | ".join(corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
     for name in OUTPUTS:
-        for frequency, _ in SUPPLY_FREQUENCIES:
-            values = " | ".join(f"{responses[corner]['outputs'][name]['marked'][frequency]:.3g}"
-                                for corner in corners)
-            lines.append(f"| {LABELS[name]} | {frequency / 1e3:g} kHz | {values} |")
+        for frequency in SUPPLY_MARKS:
+            for netlist, response in responses.items():
+                values = " | ".join(f"{response[corner]['outputs'][name]['marked'][frequency]:.3g}"
+                                    for corner in corners)
+                lines.append(f"| {LABELS[name]} | {frequency_words(frequency)} | "
+                             f"{SUPPLY_NETLISTS[netlist].label} | {values} |")
     return "\n".join(lines) + "\n"
 
 
@@ -569,32 +589,38 @@ def draw_compliance(curves, path):
 
 
 def draw_supply_rejection(responses, path):
+    """One row of panels for each netlist, sources on the left and sinks on the right, on shared axes."""
     from matplotlib.ticker import EngFormatter, FormatStrFormatter, NullFormatter
     plt = pyplot()
-    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    for axis, names, title in zip(axes, (OUTPUTS[:2], OUTPUTS[2:]), ("Sources", "Sinks")):
-        for index, (corner, response) in enumerate(responses.items()):
-            for name in names:
-                axis.loglog(response["frequency"], response["outputs"][name]["na_per_v"], color=f"C{index}",
-                            **LOOKS[name], label=corner if name in ("isrc1", "isnk1") else None)
-        for frequency, _ in SUPPLY_FREQUENCIES:
-            axis.axvline(frequency, color="grey", linewidth=0.8)
-        axis.set_title(f"{title}, {LABELS[names[0]]} wide, {LABELS[names[1]]} narrow", fontsize="medium")
-        axis.set_xlim(*SUPPLY_BAND)
-        axis.xaxis.set_major_formatter(EngFormatter())
-        axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
-        axis.yaxis.set_minor_formatter(NullFormatter())
-        axis.set_xlabel("Frequency (Hz)")
-        axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("Output current change (nA/V)")
-    axes[0].legend(fontsize="small", loc="upper left")
+    figure, grid = plt.subplots(len(responses), 2, figsize=TALL, sharex=True, sharey=True, squeeze=False)
+    for axes, (netlist, response) in zip(grid, responses.items()):
+        for axis, names, title in zip(axes, (OUTPUTS[:2], OUTPUTS[2:]), ("sources", "sinks")):
+            for index, (corner, curves) in enumerate(response.items()):
+                for name in names:
+                    axis.loglog(curves["frequency"], curves["outputs"][name]["na_per_v"], color=f"C{index}",
+                                **LOOKS[name], label=corner if name in ("isrc1", "isnk1") else None)
+            for frequency in SUPPLY_MARKS[:-1]:
+                axis.axvline(frequency, color="grey", linewidth=0.8)
+            axis.set_title(f"{SUPPLY_NETLISTS[netlist].label.capitalize()}, {title}", fontsize="medium")
+            axis.set_xlim(*SUPPLY_BAND)
+            axis.xaxis.set_major_formatter(EngFormatter())
+            axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+            axis.yaxis.set_minor_formatter(NullFormatter())
+            axis.grid(True, which="both", alpha=0.3)
+        axes[0].set_ylabel("Output current change (nA/V)")
 
-    percent = axes[1].secondary_yaxis("right", functions=(lambda value: value / PERCENT_OF_1UA,
-                                                          lambda value: value * PERCENT_OF_1UA))
-    percent.yaxis.set_major_formatter(FormatStrFormatter("%g"))
-    percent.yaxis.set_minor_formatter(NullFormatter())
-    percent.set_ylabel("%/V of 1 uA")
-    figure.suptitle(f"Output current change per volt of VDD, {', '.join(responses)}")
+        percent = axes[1].secondary_yaxis("right", functions=(lambda value: value / PERCENT_OF_1UA,
+                                                              lambda value: value * PERCENT_OF_1UA))
+        percent.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+        percent.yaxis.set_minor_formatter(NullFormatter())
+        percent.set_ylabel("%/V of 1 uA")
+    for axis in grid[-1]:
+        axis.set_xlabel("Frequency (Hz)")
+    grid[0][0].legend(fontsize="small", loc="upper left")
+    corners = list(next(iter(responses.values())))
+    figure.suptitle(f"Output current change per volt of VDD, {', '.join(corners)}\n"
+                    f"{', '.join(LABELS[name] for name in OUTPUTS[::2])} wide, "
+                    f"{', '.join(LABELS[name] for name in OUTPUTS[1::2])} narrow", fontsize="medium")
     save(plt, figure, path)
 
 
@@ -639,11 +665,15 @@ def make_noise(args):
 
 
 def make_supply_rejection(args):
-    bench = simulate(args.signoff, CONFIG, "supply_rejection", CORNERS, RUNS / "supply_rejection", jobs=args.jobs)
-    responses = {corner: read_supply_response(run_folder(bench / corner)) for corner in CORNERS}
+    responses = {}
+    for netlist, (config, _, _) in SUPPLY_NETLISTS.items():
+        bench = simulate(args.signoff, config, "supply_rejection", CORNERS, RUNS / f"supply_rejection_{netlist}",
+                         jobs=args.jobs)
+        responses[netlist] = {corner: read_supply_response(run_folder(bench / corner)) for corner in CORNERS}
     draw_supply_rejection(responses, args.pictures / "datasheet_supply_rejection.png")
-    source = f"`signoff sim {CONFIG} supply_rejection` on {args.tree}, extracted blocks"
-    fill(args.document, "supply_rejection", supply_rejection_table(responses, source))
+    source = " and ".join(f"`signoff sim {config} supply_rejection` for the {label} ({words})"
+                          for config, label, words in SUPPLY_NETLISTS.values())
+    fill(args.document, "supply_rejection", supply_rejection_table(responses, f"{source}, both on {args.tree}"))
 
 
 def make_compliance(args):
