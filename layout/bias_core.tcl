@@ -17,6 +17,7 @@ set bias_core_devices {
     xi2p   pfet  {w 1 l 0.5 topc 0 botc 1 viagt 100}               30.67  33.9
     xi3p   pfet  {w 1 l 0.5 topc 0 botc 1 viagt 100}               32.6   33.9
     xmvp1  plvt  {w 1 l 8 topc 0 botc 1 viagt 100}                 34.53  33.9
+    xcvp   plvt  {w 4 l 7.4 nf 2 topc 0 botc 1 viagt 100}          45.8   33.9
     xmrp1  pfet  {w 3 l 7.5 topc 0 botc 1 viagt 100}               44.2   18.59
     xmrp2  pfet  {w 3 l 7.5 topc 0 botc 1 viagt 100}               53.13  18.59
     xmrp3  pfet  {w 3 l 7.5 topc 0 botc 1 viagt 100}               44.2   22.9
@@ -41,6 +42,7 @@ set bias_core_devices {
     xi3n   nfet  {w 0.5 l 0.5 topc 1 botc 0 viagb 100}             54.78  3.66
     xsn1   nfet  {w 0.5 l 0.5 topc 1 botc 0 viagb 100}             56.71  3.66
     xsn2   nfet  {w 0.5 l 0.5 topc 1 botc 0 viagb 100}             58.64  3.66
+    xcvn   nfet  {w 9 l 5 nf 2 topc 1 botc 0 viagb 100}            50.7   6.2
     xr     rpoly {w 0.35 l 7.9 nx 10 viagb 100 viagt 100}          0.225  0.9
 }
 
@@ -269,6 +271,18 @@ proc bias_core_draw {} {
     bias_core_diode xmvp1 1
     set gate [bias_core_gate xmvp1]
     bias_core_drop VCASP [expr {[lindex $gate 0] + 1.2}] [bias_core_ymid $gate]
+
+    # Cascode gate decoupling: xcvp in the PMOS row, xcvn between the replica and the PWD row
+    # The xcvp well stays 1.5 um from the xmvp1 well, wider than nwell spacing, as the two rings differ in height.
+    foreach k {0 1 2} {
+        bias_core_stretch [bias_core_strip xcvp $k] [expr {$vdd_rail + 0.5}]
+        bias_core_stretch [bias_core_strip xcvn $k] [bias_core_ring xcvn bottom]
+    }
+    bias_core_drop VCASP 61.0 [bias_core_ymid [bias_core_gate xcvp]]
+    set gate [bias_core_gate xcvn]
+    bias_core_rect metal1 50.24 [lindex $gate 1] [lindex $gate 2] [lindex $gate 3]
+    bias_core_via 50.4 [bias_core_ymid $gate]
+    bias_core_rect metal1 62.0 0.5 62.3 [expr {[bias_core_ring xcvn bottom] + 0.115}]
 
     # K = 8 array: gate bands between the rows, NBIAS spine on the right
     set spine 41.3
