@@ -124,7 +124,9 @@ at full supply (note Failures in the model's block-by-block characterisation).
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the main curves
 (start-up, temperature, noise, supply rejection and output compliance), the model's parameters at
-each corner and the integrator's notes. `make datasheet` runs a fresh sign-off and
+each corner and the integrator's notes. The supply rejection is drawn twice, on the extracted blocks
+with their wire loads and on the whole macro extracted flat, since the filter's capacitor array
+couples VDD into nets inside the blocks that only the flat extraction sees. `make datasheet` runs a fresh sign-off and
 `doc/datasheet.py`, which simulates every curve through `signoff sim` and fills in the datasheet's
 tables, each naming its run.
 
@@ -138,7 +140,12 @@ its side beside it, then the output mirrors. The filter's eight MIM capacitors l
 over the core, the resistor row and the output mirrors, whose wiring stays on metal1 and metal2.
 The array's lower plate is on VDD and shields what lies under it. The nets between the blocks run
 in a channel on the right, one metal4 trunk for each, fed by metal2 stubs from the blocks' pins,
-with the VSS trunk and, at the right edge, the VDD trunk running the full height. The output
+with the VSS trunk and, at the right edge, the VDD trunk running the full height. `make wires`
+takes the capacitance of these wires from the macro's extraction, less what the blocks' own
+extractions give, and writes it to `cells/sitter_bias_wires.spice` by where its other plate lies:
+to VDD (mostly the array's lower plate), to VSS, or to another net of the channel. The core's PMOS
+row ends in a 0.5 pF capacitor from VCASP to VDD, and a 0.75 pF one from VCASN to VSS sits beside
+the replica, which keep supply ripple above 1 MHz off the gates of the output cascodes. The output
 mirrors are common-centroid rows (D F A B F F B A F D for the PMOS units, the same pattern for the
 NMOS units) with dummies, the loop's diode sits at the centre of its 3 x 3 array, and the core and
 filter resistors are unit segments in one row with a dummy at each end. The picture draws metal3,
@@ -174,7 +181,7 @@ On a fresh machine, from the top of the checkout:
 ```
 make setup check      # the unit tests, the layout from source, then the sign-off of every configuration
 make layout           # the four blocks and the macro as GDS, and the macro's LEF, in build/layout
-make wires            # the wire loads between the blocks, from the macro's extraction
+make wires            # the wire loads between the blocks, from the macro's extraction, on their own rails
 make picture          # doc/sitter_bias_layout.png, through KLayout's Python module ($PYTHON_EXE)
 make crossings        # the corner crossings, outside CI
 make datasheet        # a fresh sign-off, then the datasheet's curves and tables, outside CI

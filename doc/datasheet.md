@@ -7,8 +7,8 @@ noise at 100 kHz under 2 pA/rtHz. Its start-up circuit turns itself off once the
 so the macro can be power-cycled often without a start-up path that bleeds current or adds noise.
 
 Every transistor-level figure in this datasheet is simulated on the drawn blocks, extracted with
-their capacitance, joined by the wire loads extracted from the whole macro. Each table and curve
-names the run that made it. Figures quoted in the text come from those runs, and the few that
+their capacitance, joined by the wire loads extracted from the whole macro. The supply rejection
+is also drawn on the whole macro extracted flat. Each table and curve names the run that made it. Figures quoted in the text come from those runs, and the few that
 are in no table here (the keeper, ramp, mismatch start-up and reverse-current rows) from the same
 sign-off run as the electrical characteristics.
 
@@ -185,8 +185,19 @@ replica holds PBIAS_F to VDD within about 0.7 mV/V at tt. Above the filter's cor
 capacitor holds it instead, and the few tens of femtofarads from PBIAS_F to VSS and to other nodes
 (the wiring and the filter resistor's body among them) form a divider with it, so the drive moves
 by about 6 mV/V at 100 kHz. Above 1 MHz the supply reaches the gates of the output cascodes, VCASP
-and VCASN, which have no decoupling capacitor, and the figure grows with frequency. The note Supply
-rejection above the filter's corner has the details.
+and VCASN, and the figure grows with frequency. A small capacitor in the core decouples each of
+them, 0.5 pF from VCASP to VDD and 0.75 pF from VCASN to VSS. The note Supply rejection above the
+filter's corner has the details.
+
+The curve is drawn on two netlists. The upper panels are the whole macro extracted flat, with every
+coupling of the layout. The lower panels are the extracted blocks joined by the wire loads between
+them, as every other figure in this datasheet is. Each wire load stays on the rail or the net that
+it was extracted to, but nets inside a block keep only what the block's own extraction gives. The
+filter's capacitor array lies over the core and the output mirrors with its lower plate on VDD, and
+in the flat macro it couples 10 to 14 fF from VDD into nr, n2 and NBIAS_F, which the blocks do not
+see. The two netlists agree below 1 kHz. Around 100 kHz the blocks read about 15% higher, and at
+10 MHz the flat macro reads higher, most of all on the sinks, whose reference NBIAS_F takes the
+array's coupling. For a bound, take the higher of the two at each frequency.
 
 ### Output current against pin voltage
 
