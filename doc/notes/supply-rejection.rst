@@ -194,13 +194,14 @@ signoff/sitter_bias_macro.toml supply_rejection`` with the same corners, each on
      - 445 to 495
 
 Below 1 kHz the netlists agree within 1%. Around 100 kHz the blocks remain the higher figure, now by
-about 15% rather than 25%, since PBIAS_F no longer has its wire's 13 fF to VDD counted against it.
-At 10 MHz the flat macro is higher, on the sinks by a quarter, and by half once the cascode gates
-are decoupled. Only the flat extraction has the array's coupling into NBIAS_F, the gate of the
-sinks' reference, which the decoupling capacitors do not reach. In a copy of the schematic of
-commit f0d53dd, the flat macro's 10.6 fF from NBIAS_F to VDD alone raised the sinks at 10 MHz from
-197 to 246 nA/V to 410 to 433 nA/V over the corners. A capacitor on NBIAS_F, or the array kept off
-the output mirrors' reference, would be the next step for the sinks.
+about 15% rather than 25%, mostly since 13 fF of PBIAS_F's wire now counts to VDD rather than to
+VSS. At 10 MHz the flat macro is higher, by a quarter on the sinks and by half or more on the
+sources, and by more still once the cascode gates are decoupled. Only the flat extraction has the
+array's coupling into NBIAS_F, the gate of the sinks' reference, which the decoupling capacitors do
+not reach. In a copy of the schematic of commit f0d53dd, the flat macro's 10.6 fF from NBIAS_F to
+VDD alone raised the sinks at 10 MHz from 197 to 246 nA/V to 410 to 433 nA/V over the corners. A
+capacitor on NBIAS_F, or the array kept off the output mirrors' reference, would be the next step
+for the sinks.
 
 Decoupling the cascode gates
 ----------------------------

@@ -122,13 +122,13 @@ start-up times of each. In the release runs on commit 2df494b the model is withi
 transistors on the release and within 3.3% on the ramp, where it settles about 1 us early because it waits only the loop delay measured
 at full supply (note Failures in the model's block-by-block characterisation).
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the main curves
-(start-up, temperature, noise, supply rejection and output compliance), the model's parameters at
-each corner and the integrator's notes. The supply rejection is drawn twice, on the extracted blocks
-with their wire loads and on the whole macro extracted flat, since the filter's capacitor array
-couples VDD into nets inside the blocks that only the flat extraction sees. `make datasheet` runs a fresh sign-off and
-`doc/datasheet.py`, which simulates every curve through `signoff sim` and fills in the datasheet's
-tables, each naming its run.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the main curves (start-up,
+temperature, noise, supply rejection and output compliance), the model's parameters at each corner
+and the integrator's notes. The supply rejection is drawn twice, on the extracted blocks with their
+wire loads and on the whole macro extracted flat, since the filter's capacitor array couples VDD
+into nets inside the blocks that only the flat extraction sees. `make datasheet` runs a fresh
+sign-off and `doc/datasheet.py`, which simulates every curve through `signoff sim` and fills in the
+datasheet's tables, each naming its run.
 
 ## Layout
 
