@@ -58,8 +58,8 @@ xmrp3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7.5 as=0.87 ad=0.87 ps=6
 xmrp4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7.5 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * cascode gate decoupling against supply ripple above 1 MHz
-xcvp VDD VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=7.4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 0.5 pF, what the PMOS row has room for; ideal 0.5 pF took the sources at 10 MHz from 175 to 76 nA/V at tt
-xcvn VSS VCASN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=5 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 0.75 pF, what the room beside the replica takes; 1 pF cost the keeper's start 4.7 us at ss cold
+xcvp VDD VCASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=7.4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 0.5 pF, all that the end of the PMOS row holds, and most of what 10 pF gives at 10 MHz
+xcvn VSS VCASN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=5 as=5.22 ad=5.22 ps=36.58 pd=36.58 $ 0.75 pF, all that the room beside the replica holds, and 1.2 us more on the keeper's start at ss cold with both
 
 * power-down clamps
 xsp1 PCORE PWDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, only leakage while running
