@@ -71,7 +71,7 @@ CHARACTERISTICS = (
                    "every output within 1%", None),
     Characteristic("Start-up time after VDD crosses 1.62 V", "startup_ramp_fast", "startup_ramp_fast",
                    "10 us ramp", None),
-    Characteristic("Start-up circuit current", "startup_current", "startup_current", "once settled", None),
+    Characteristic("Start-up circuit current", "startup_current", "startup_current", "after a release or a power-up", None),
     Characteristic("Output current noise", "noise", "noise", "at 100 kHz, each output", None),
     Characteristic("Line regulation", "line_regulation", "line_regulation",
                    "1.62 to 1.98 V, each output", None),

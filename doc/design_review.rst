@@ -5,8 +5,9 @@ The plan of sitter_bias was reviewed before any design work. Each finding below 
 failing case, and the plan was changed for all of them. Findings 13 and 14 were met later, during
 the first cut, and they changed the architecture, so they are kept here with the same weight.
 Findings 15 to 18 come from a review of the first cut, with probes on the schematic, and findings
-19 to 21 from a review of the drawn macro. Finding 20a was met while covering finding 20. The last
-column names the bench, row or test of this project that covers the case.
+19 to 21 from a review of the drawn macro. Finding 20a was met while covering finding 20. Findings
+27 to 30 come from a review of the released macro. The last column names the bench, row or test of
+this project that covers the case, and for findings 27 to 30 the run that covered it.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +184,44 @@ column names the bench, row or test of this project that covers the case.
        conducts while the stack charges and is off once it has (note Keeper too slow while its
        stack is not charged).
      - ``keeper_start`` at every corner, its second case
+   * - 27
+     - high
+     - The LEF abstract is not safe for place and route. No pin has a use or a direction, so VDD and
+       VSS read as signal inputs. The obstructions are only the drawn shapes, which leave routing
+       room over the core and the start-up. Metal5 is free over the filter's top plates on PBIAS_F,
+       and VSS has a pwell rectangle outside the outline.
+     - Each pin has its use and direction from the layout's port helper. The abstract hides the
+       drawing, so that each of metal1 to metal4 is one obstruction with the pins cut out, and
+       leaves the wells out. Metal5 is obstructed over the filter block and left open over the
+       supply trunks, so that the chip's grid can still reach them.
+     - the macro configuration's ``lef`` (release runs on commit 7226802), and the abstract's unit
+       tests, which read it in OpenROAD after the kit's technology LEF and build a power grid over it
+   * - 28
+     - medium
+     - After a 10 us power-up from 0 V, the start-up block draws 13.1 nA at ff_hot 165 to 175 us
+       after the 1.62 V crossing, and above 10 nA until 288 us, while the keeper stack's 12 pF of
+       channel refills from VDD. The row read only the PWD release, from a charged stack.
+     - The start-up current bench reads a power-up case too, in the same window after the crossing.
+       The keeper is now ten rows of thick-oxide devices, with a third of the charge per um2, and
+       the coupling capacitor is 4 x 4 um so that the weaker keeper still fires the kick in time
+       (note Start-up current after a power-up).
+     - ``startup_current`` at every corner, both cases, and ``keeper_start`` (release runs on commit 7226802)
+   * - 29
+     - low
+     - The wire loads between the blocks are lumped to VSS, but the MIM array's lower plate over the
+       blocks is VDD, so the supply rejection above 1 MHz on the blocks is lower than on the flat
+       macro.
+     - Each wire load keeps the rail it was extracted to, and coupling between two channel nets stays
+       between them. The datasheet draws the supply rejection on the blocks with their wire loads and
+       on the flat macro, naming each. A 0.5 pF capacitor from VCASP to VDD and a 0.75 pF one from
+       VCASN to VSS in bias_core lower the rise above 1 MHz (note Supply rejection above the
+       filter's corner).
+     - ``supply_rejection`` on the macro configuration and on the blocks, drawn by ``make datasheet``;
+       every other row held with the capacitors in the release runs on commit 7226802
+   * - 30
+     - low
+     - The keeper row's second case, a stack at VSS at a steady supply, is started by the bypass
+       ``xkf``, not by the keeper, and the README said the keeper alone starts it.
+     - The bench, the row's text and the README name the second case as the bypass's. A stack not
+       charged at the end of a fast ramp is the power-up case of finding 28.
+     - ``keeper_start``, with its cases named ``keeper`` and ``bypass`` (release runs on commit 7226802)

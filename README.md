@@ -1,13 +1,14 @@
 # sitter_bias
 
 sitter_bias is a 1 uA bias generator macro for a sensor-interface chip on SKY130, built from 1.8 V
-devices. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
+devices except for the start-up's keeper stack, which uses the kit's thick-oxide PMOS at the same
+1.8 V supply for its smaller channel charge. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
 the loop on a PWD release or a VDD ramp, and then turns itself off from NBIAS through a threshold
 device, so that it leaves only a few nanoamps and no noise once the reference runs. A coupling
 capacitor from the PWD chain fires the kick on a PWD release and on supply ramps up to 10 ms. A
-long-channel keeper with its gates on VSS fires it where no edge does, such as a loop that stops at
-a steady supply or a slower ramp, and a small bypass from its first row does so while its own stack
-is still charging. An RC
+long-channel thick-oxide keeper with its gates on VSS fires it where no edge does, such as a loop
+that stops at a steady supply or a slower ramp, and a small bypass from its first row does so while
+its own stack is still charging. An RC
 filter on PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the output noise, and two cascoded
 sources and two cascoded sinks deliver 1 uA each.
 
@@ -30,7 +31,7 @@ sources and two cascoded sinks deliver 1 uA each.
 Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
 between the blocks taken from the extraction of the whole macro. The figures come from the
 sign-off's own tables of the release runs (`signoff run --release`) of `signoff/sitter_bias.toml`,
-`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 2df494b. Each
+`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 7226802. Each
 worst value is over the five corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and
 125 C) unless the row names fewer. The last six rows are the project's own.
 
@@ -38,34 +39,43 @@ worst value is over the five corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.9
 |---|---|---|---|---|---|
 | Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met, extracted |
 | Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up time after the PWD release, every output within 1% | at most 100 | 56.526 | us | ss_cold | met, extracted |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.44 | us | ss_cold | met, extracted |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.719 | us | ss_cold | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 53.051 | us | ss_cold | met, extracted |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met, extracted |
-| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.615 | us | tt sample 2 | met, extracted |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 41.362 | us | tt sample 2 | met, extracted |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 46.026 | us | tt sample 2 | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.372 | us | tt sample 2 | met, extracted |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met, extracted |
 | Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed, extracted; out of reach at 125 C |
-| Start-up circuit current once settled | at most 10 | 7.5086 | nA | ff_cold | met, extracted |
-| Output current noise at 100 kHz, each output | at most 2 | 1.2487 | pA/rtHz | ff_hot | met, extracted |
+| Start-up circuit current once settled, after the PWD release and after a power-up | at most 10 | 5.1819 | nA | ff_cold | met, extracted |
+| Output current noise at 100 kHz, each output | at most 2 | 1.2498 | pA/rtHz | ff_hot | met, extracted |
 | Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met, extracted |
-| Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3914 | % | ss_cold, sigma of 30 samples | met, extracted |
-| Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.5174 | % | ss_cold, sigma of 30 samples | met, extracted |
-| Supply current with PWD low | at most 12 | 9.0937 | uA | tt | met, extracted |
-| Model start-up time against the transistors' after the PWD release | at most 20 | 0.45793 | % | ff_hot | met, model against extracted |
-| Supply current with PWD high | at most 20 | 14.181 | nA | ff_hot | met, extracted (stretch) |
+| Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3797 | % | ss_cold, sigma of 30 samples | met, extracted |
+| Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.6794 | % | ss_cold, sigma of 30 samples | met, extracted |
+| Supply current with PWD low | at most 12 | 9.092 | uA | tt | met, extracted |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.41815 | % | ff_hot | met, model against extracted |
+| Supply current with PWD high | at most 20 | 11.154 | nA | ff_hot | met, extracted (stretch) |
 | Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met, extracted (stretch) |
 | Output current with bias_core extracted (blocks configuration) | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 7.5086 | nA | ff_cold | met, extracted |
-| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.526 | us | ss_cold | met, extracted |
-| Noise with bias_outputs extracted (blocks configuration) | at most 2 | 1.2487 | pA/rtHz | ff_hot | met, extracted |
+| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 5.1819 | nA | ff_cold | met, extracted |
+| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.719 | us | ss_cold | met, extracted |
+| Noise with bias_outputs extracted (blocks configuration) | at most 2 | 1.2498 | pA/rtHz | ff_hot | met, extracted |
 | Output current, whole macro extracted flat | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.546 | us | ss_cold | met, extracted |
+| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.739 | us | ss_cold | met, extracted |
 | Area of the whole macro | at most 15000 | 11791 | um2 | bounding box | met (stretch) |
-| Start-up time from a dead loop at a steady supply, the keeper alone, its stack charged or not | at most 100 | 87.256 | us | ss_cold | met, extracted |
-| Largest output current against its own direction after the PWD release | at most 1.5 | 0.81474 | uA | ff_hot | met, extracted |
-| Model start-up time against the transistors' after VDD crosses 1.62 V on the 10 us ramp | at most 20 | 3.2802 | % | ff_hot | met, model against extracted |
+| Start-up time from a dead loop at a steady supply, fired by the keeper with its stack charged, or by the bypass xkf with the stack at VSS | at most 100 | 90.003 | us | ss_cold | met, extracted |
+| Largest output current against its own direction after the PWD release | at most 1.5 | 0.32818 | uA | ff_hot | met, extracted |
+| Model start-up time against the transistors' after VDD crosses 1.62 V on the 10 us ramp | at most 20 | 4.1068 | % | ff_hot | met, model against extracted |
 | Source-drain voltage of the loop's PMOS cascode xmpc1 | at least 100 | 123.33 | mV | ff_hot | met, extracted |
 | Source-drain voltage of the loop's PMOS mirror device xmp1 | at least 150 | 215.84 | mV | ss_cold | met, extracted |
+
+The start-up current is read in two cases, each 160 to 170 us after its event: a PWD release at a
+steady supply, and a power-up of VDD from 0 V in 10 us, read after the 1.62 V crossing, during
+which the keeper stack charges from VDD. The row holds the larger, the power-up case at every
+corner. The keeper row has two cases too. With its stack charged the keeper fires the kick, and with
+every node of the stack at VSS the bypass `xkf` fires it while the stack charges. The stack is never
+at VSS at a steady supply in use, so the second case shows the bypass at work, and the stack that a
+fast ramp leaves uncharged is the power-up case of the start-up current (note Start-up current
+after a power-up).
 
 Every block and the macro are clean in DRC (the kit's KLayout deck and Magic's full rules) and
 match their netlists in LVS, and the macro's LEF abstract passes the sign-off's `lef` check. The
@@ -86,7 +96,7 @@ once at the corner crossings that the five corners leave out, and with a 10 ms r
 
 ### Release
 
-The release bars were run once on each configuration, on commit 2df494b:
+The release bars were run once on each configuration, on commit 7226802:
 
 | Configuration | Verdict | What it judged |
 |---|---|---|
@@ -118,9 +128,9 @@ filter's capacitance as the replica's load. The filter's time constant comes fro
 loaded by bias_outputs and driven through the replica's resistance, and the mirror fits come from
 bias_outputs. The bench then runs the model in Icarus and the whole macro in ngspice on two events,
 the PWD release of the start-up bench and the 10 us VDD ramp, which no fit uses, and prints both
-start-up times of each. In the release runs on commit 2df494b the model is within 0.46% of the
-transistors on the release and within 3.3% on the ramp, where it settles about 1 us early because it waits only the loop delay measured
-at full supply (note Failures in the model's block-by-block characterisation).
+start-up times of each. In the release runs on commit 7226802 the model is within 0.42% of the
+transistors on the release and within 4.1% on the ramp, where it settles about 1 us early because
+it waits only the loop delay measured at full supply (note Failures in the model's block-by-block characterisation).
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the main curves (start-up,
 temperature, noise, supply rejection and output compliance), the model's parameters at each corner

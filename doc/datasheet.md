@@ -1,7 +1,8 @@
 # sitter_bias datasheet
 
 sitter_bias is a 1 uA bias current generator for sensor-interface chips on SKY130, built from
-1.8 V devices only. It delivers two cascoded source currents and two cascoded sink currents from
+1.8 V devices and, in the start-up's keeper, the kit's thick-oxide PMOS at the same supply. It
+delivers two cascoded source currents and two cascoded sink currents from
 one beta-multiplier reference, with a low-pass filter on the mirror gate that keeps the output
 noise at 100 kHz under 2 pA/rtHz. Its start-up circuit turns itself off once the reference runs,
 so the macro can be power-cycled often without a start-up path that bleeds current or adds noise.
@@ -20,7 +21,7 @@ characteristics.
 - Output noise 1.25 pA/rtHz or less at 100 kHz
 - Output change per volt of VDD 14 nA/V or less at 1 kHz, 63 nA/V or less at 100 kHz
 - Outputs within 1% at most 57 us after the PWD release
-- Start-up circuit current 7.5 nA or less once the reference runs
+- Start-up circuit current 5.2 nA or less once the reference runs, after a release or a power-up
 - Supply current 9.1 uA typical, 14 nA or less in power-down
 - 125.3 um by 94.1 um (11,791 um^2)
 - Real-number SystemVerilog model, characterised at each corner
@@ -340,10 +341,11 @@ The simulated range in which each output stays within 1% of its value at VDD/2 i
 table under the compliance curve shows.
 
 **Supply ramps and brown-out.** On a supply ramp from 0 V the coupling capacitor starts the loop:
-a 10 us ramp settles at most 52.4 us after VDD crosses 1.62 V, and ramps of 1 and 10 ms are settled
+a 10 us ramp settles at most 53.1 us after VDD crosses 1.62 V, and ramps of 1 and 10 ms are settled
 by the time they get there. On a 10 ms ramp the keeper alone would also start it, and on slower
 ramps, which were not run, the keeper takes over as the capacitor's current falls. With no edge at
-all, the keeper alone starts a dead loop within 87.3 us, whether or not its stack has charged. On a
+all, the keeper starts a dead loop within 90.0 us with its stack charged, and with every node of
+the stack at VSS the bypass starts it within 64.2 us while the stack charges. On a
 100 us ramp of the core, the loop reaches its operating point once VDD is at 0.61 to 0.93 V over
 the corners (the model's VDD_ON, from the model bench on commit b1e392f), and on the 10 us ramp
 about 1 us later. A dip below that level may stop the loop, and the keeper then restarts it as from
@@ -357,9 +359,11 @@ The figures are small-signal. Ripple that reaches the start-up's thresholds is a
 simulated.
 
 **What the start-up leaves once running.** The keeper's current flows on through the threshold
-device: 2.4 to 7.5 nA over the corners. The kick device is off, and CTRL sits at VSS. The noise
+device: 1.3 to 4.9 nA over the corners after a PWD release. After a power-up from 0 V the keeper
+stack first draws its channel charge from VDD, and 160 us after the 1.62 V crossing the block takes
+1.7 to 5.2 nA. The kick device is off, and CTRL sits at VSS. The noise
 figures above include the whole start-up block. At the release, the kick draws the channel charge
-of the output cascodes out of the pins, a spike of at most 0.81 uA against the output's own
+of the output cascodes out of the pins, a spike of at most 0.33 uA against the output's own
 direction (ff_hot).
 
 **What was not simulated.** Supply dips and ramps that do not start from 0 V. The fading of the
