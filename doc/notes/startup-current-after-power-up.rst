@@ -118,3 +118,35 @@ times after the release and on the 10 us ramp moved by less than 0.3 us.
    * - ff_cold
      - 4.86 nA
      - 5.18 nA
+
+Which path fires the kick
+-------------------------
+
+The weaker keeper and the smaller capacitor change the balance between the two paths on slow
+ramps, so the runs of the note Keeper turned off by its own gate capacitance were repeated on the
+schematic (``ramp_slow`` and the 10 ms ramp of the corner crossings, ``--schematic --samples 0``),
+in copies of commit f44a274 with either path taken out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp, corner
+     - Capacitor only
+     - Keeper and bypass only
+   * - 1 ms, ss_cold
+     - CTRL 0.62 V, settled at 1.62 V
+     - CTRL 0.69 V, settled 153 us after
+   * - 1 ms, tt
+     - CTRL 0.47 V, settled at 1.62 V
+     - CTRL 0.55 V, settled 127 us after
+   * - 10 ms, ss_cold
+     - CTRL 0.54 V, settled at 1.62 V
+     - CTRL 0.51 V, settled at 1.62 V
+   * - 10 ms, tt
+     - CTRL 0.38 V, settled at 1.62 V
+     - CTRL 0.28 V, settled at 1.62 V
+
+The capacitor still fires the kick on ramps up to 10 ms by itself, and the keeper alone now starts
+the 1 ms ramp too, though later than the specification allows, where the old keeper had not
+started it within the run at ss_cold. At 10 ms either path alone starts the loop before VDD reaches
+1.62 V.
