@@ -10,15 +10,16 @@ there, and neither is a supply ramp slower than 1 ms.
 These crossings were run once, outside CI, by ``make crossings``, which runs
 ``signoff run crossings/sitter_bias_crossings.toml --only spec`` on the drawn and extracted
 blocks with the wire loads of the macro's extraction, with Gear integration and without mismatch.
-The last run was on commit 20b70e5, after the macro was made smaller and the keeper gained its
-bypass. The verdict was SIGNOFF PARTIAL, as expected when only the spec group runs, and all seven
+The last run was on commit 2ae9cd9, after the keeper became a thick-oxide stack and the
+start-up current gained its power-up case. The verdict was SIGNOFF PARTIAL, as expected when only the spec group runs, and all seven
 rows were met.
 
 Each block was judged on its shortest benches against the limits of the specification's rows:
 bias_core and bias_filter on the PWD release, bias_startup on the start-up current and the keeper,
 and bias_outputs on noise and line regulation. Each figure is the worst over the four outputs and,
 for the PWD release, over the 10 ns and 1 us falls. The keeper's figure is the worse of its two
-cases, with the keeper stack charged and with every node of it at VSS.
+cases, the keeper with its stack charged and the bypass with every node of the stack at VSS. The
+start-up current is the larger of its two cases, after the PWD release and after a power-up.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -58,25 +59,25 @@ cases, with the keeper stack charged and with every node of it at VSS.
      - ss_passives_low
      - ff_passives_high
    * - ``startup_pwd`` (at most 100 us)
-     - 56.4 us
-     - 35.8 us
-     - 33.5 us
-     - 58.8 us
+     - 56.5 us
+     - 35.9 us
+     - 33.8 us
+     - 58.9 us
    * - ``iout_corners`` (0.5 to 2 uA)
      - 0.718 uA
      - 1.436 uA
      - 1.218 uA
      - 0.826 uA
    * - ``startup_current`` (at most 10 nA)
-     - 6.24 nA
-     - 3.89 nA
-     - 3.96 nA
-     - 4.82 nA
+     - 4.01 nA
+     - 2.78 nA
+     - 2.71 nA
+     - 3.47 nA
    * - ``keeper_start`` (at most 100 us)
-     - 68.9 us
-     - 47.1 us
-     - 48.0 us
-     - 72.1 us
+     - 69.6 us
+     - 48.1 us
+     - 49.5 us
+     - 71.3 us
    * - ``noise`` (at most 2 pA/rtHz)
      - 0.79 pA/rtHz
      - 1.25 pA/rtHz
@@ -89,7 +90,7 @@ cases, with the keeper stack charged and with every node of it at VSS.
      - 1.02 %/V
 
 The slowest starts are those with high-resistance passives on fast transistors, both from the PWD
-release (58.8 us) and from the keeper (72.1 us).
+release (58.9 us) and from the keeper (71.3 us).
 
 The 10 ms ramp (``crossings/ramp_10ms.sp``) is the 1 ms ramp bench with a ramp ten times slower,
 run to 163 us after the ramp's end, at the five sign-off corners. At every corner the outputs were
