@@ -92,7 +92,7 @@ diff against the cells, the command and the figure at each corner). The best att
 120.1% at ff_hot. The locked row names those records as its `out_of_reach`, so the sign-off lets it
 stand at a release as measured, unmet and pending. The shortest bench of each block was also run
 once at the corner crossings that the five corners leave out, and with a 10 ms ramp, on commit
-20b70e5; every row held there (Corner crossings, in `doc/`).
+2ae9cd9; every row held there (Corner crossings, in `doc/`).
 
 ### Release
 
