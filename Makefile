@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := bias_core bias_startup bias_filter bias_outputs
 LAYOUT_COMMON := layout/common.tcl layout/write_gds.tcl
 
-.PHONY: all setup layout wires picture validate test signoff check clean
+.PHONY: all setup layout wires picture validate product-decks test signoff check clean
 
 all: layout wires validate
 
@@ -54,14 +54,23 @@ picture: build/layout/sitter_bias.gds
 validate:
 	@for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 
+# Benches of sitter_bias_vbg, written from those of sitter_bias
+PRODUCT_BENCHES := startup_pwd ramp_fast ramp_slow stuck noise line match supply keeper
+PRODUCT_DECKS := $(PRODUCT_BENCHES:%=build/benches/sitter_bias_vbg/%.sp)
+
+product-decks: $(PRODUCT_DECKS)
+
+build/benches/sitter_bias_vbg/%.sp: benches/%.sp benches/product_decks.py
+	$(PYTHON) benches/product_decks.py $< $@
+
 # The abstract's tests read the built LEF
 test: build/layout/sitter_bias.lef
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout wires validate
+signoff: layout wires validate product-decks
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-check: test signoff
+check: product-decks test signoff
 
 # Corner crossings, run once outside CI. Only the spec group runs, so the verdict is PARTIAL.
 .PHONY: crossings

@@ -1,0 +1,5 @@
+* already_product: a deck of sitter_bias_vbg
+.include cells/sitter_bias.spice
+vsup vdd 0 1.8
+xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 vbg sitter_bias_vbg
+.end

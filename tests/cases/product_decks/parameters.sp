@@ -1,0 +1,5 @@
+* parameters: the macro with a multiplier
+.include cells/sitter_bias.spice
+vsup vdd 0 1.8
+xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias m=2
+.end

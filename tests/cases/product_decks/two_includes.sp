@@ -1,0 +1,6 @@
+* two_includes: the macro's netlist twice
+.include cells/sitter_bias.spice
+vsup vdd 0 1.8
+xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias
+.include cells/sitter_bias.spice
+.end
