@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (LIVE_MAX, LIVE_MIN, OUTPUTS, MeasureError, format_line,  # noqa: E402
                      interpolate, measure_startup, note, reach_instant, read_pairs, read_waveform,
                      window_mean)
+from product_decks import DeckError, source_label, transform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -24,6 +25,9 @@ EVENTS = ("pwd", "ramp")
 RAMP_DECK = ROOT / "benches" / "ramp_fast.sp"
 TOP = ROOT / "cells" / "sitter_bias.spice"
 BLOCKS = ("bias_core", "bias_startup", "bias_filter", "bias_outputs")
+BANDGAP = "bias_bandgap"
+PRODUCT = "sitter_bias"
+PRODUCTS = (PRODUCT, "sitter_bias_vbg")
 
 FINAL_SPAN = 10e-6
 LOOP_FRACTION = 0.9
@@ -46,32 +50,50 @@ LOG_FAILURE = re.compile(r"error|abort|not converge|singular|timestep too small"
 
 # Decks
 
-def top_netlist(folder):
-    """The macro's top without the blocks, which come from the sign-off's netlist."""
+def top_netlist(folder, product=PRODUCT):
+    """The product's top without the blocks, which come from the sign-off's netlist."""
+    top = TOP.parent / f"{product}.spice"
     lines = []
-    for line in TOP.read_text().splitlines():
+    for line in top.read_text().splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
             name = Path(words[1]).stem
-            if name in BLOCKS:
+            if name in BLOCKS or name == BANDGAP:
                 continue
-            line = f".include {(TOP.parent / words[1]).resolve()}"
+            if name in PRODUCTS:
+                line = f".include {top_netlist(folder, name).name}"
+            else:
+                line = f".include {(top.parent / words[1]).resolve()}"
         lines.append(line)
-    path = folder / "top.spice"
+    path = folder / ("top.spice" if product == PRODUCT else f"top_{product}.spice")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def compose(deck, folder, header, netlist, params=None):
-    """The deck with the corner's header and netlist after its title line, ready to run in folder."""
+def includes_top(text):
+    return any(line.split() == [".include", "cells/sitter_bias.spice"] for line in text.splitlines())
+
+
+def compose(deck, folder, header, netlist, params=None, product=PRODUCT):
+    """The deck with the corner's header and netlist after its title line, ready to run in folder.
+
+    For another product, a deck of the macro is first rewritten as the product's benches are.
+    """
     params = params or {}
-    title, *body = deck.read_text().splitlines()
+    text = deck.read_text()
+    if product != PRODUCT and includes_top(text):
+        try:
+            text = transform(text, source_label(deck))
+        except DeckError as error:
+            raise MeasureError(str(error)) from None
+    title, *body = text.splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    top = Path("cells") / f"{product}.spice"
     for line in body:
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]) == Path("cells/sitter_bias.spice"):
-            line = f".include {top_netlist(folder).name}"
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]) == top:
+            line = f".include {top_netlist(folder, product).name}"
         elif len(words) >= 2 and words[0].lower() == ".param":
             kept = [word for word in words[1:] if word.split("=")[0] not in params]
             if not kept:
@@ -380,15 +402,16 @@ def environment(name):
 
 
 class Corner:
-    """The sign-off's corner: run folder, model header and block netlist."""
+    """The sign-off's corner: run folder, model header and block netlist, and the product simulated."""
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, product=PRODUCT):
         self.folder = folder
         self.header = header
         self.netlist = netlist
+        self.product = product
 
     def simulate(self, deck, outputs, params=None):
-        composed = compose(deck, self.folder, self.header, self.netlist, params)
+        composed = compose(deck, self.folder, self.header, self.netlist, params, self.product)
         simulate(composed, self.folder, outputs)
 
 
@@ -470,10 +493,12 @@ def run(corner, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise the blocks and compare the model's start-up with the macro's.")
-    parser.parse_args(argv)
+    parser.add_argument("--top", choices=PRODUCTS, default=PRODUCT,
+                        help="the macro whose start-up the model is compared with")
+    args = parser.parse_args(argv)
     try:
         corner = Corner(Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
-                        environment("SIGNOFF_NETLIST"))
+                        environment("SIGNOFF_NETLIST"), args.top)
         lines = run(corner, float(environment("SIGNOFF_VDD")))
     except (MeasureError, ValueError) as error:
         note(str(error))

@@ -372,6 +372,54 @@ def test_compose_overrides_one_parameter_and_swaps_the_top(tmp_path):
     assert f".include {ROOT / 'cells' / 'sitter_bias_wires.spice'}" in top
 
 
+def compose_product(deck, folder):
+    folder.mkdir()
+    return bench.compose(deck, folder, "/models/header.spice", "/cells/netlist.spice", {"tstop": 400e-6},
+                         "sitter_bias_vbg")
+
+
+def test_compose_runs_the_second_product(tmp_path):
+    deck = tmp_path / "case.sp"
+    deck.write_text("* title\n.include cells/sitter_bias.spice\n.param tstop=190u\n"
+                    "xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 sitter_bias\n.end\n")
+    lines = compose_product(deck, tmp_path / "run").read_text().splitlines()
+    assert lines[1:4] == [".include /models/header.spice", ".include /cells/netlist.spice", ".param tstop=0.0004"]
+    assert lines[0].startswith("* title (generated from ")
+    assert ".include top_sitter_bias_vbg.spice" in lines
+    assert "xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 vbg sitter_bias_vbg" in lines
+    assert "cvbg_xdut vbg 0 10p" in lines
+
+    top = (tmp_path / "run" / "top_sitter_bias_vbg.spice").read_text()
+    assert ".subckt sitter_bias_vbg " in top
+    assert ".include top.spice" in top.splitlines()
+    assert "bias_bandgap.spice" not in top
+    base = (tmp_path / "run" / "top.spice").read_text()
+    assert ".subckt sitter_bias " in base
+    for block in bench.BLOCKS:
+        assert f"{block}.spice" not in top + base
+
+
+@pytest.mark.parametrize("deck", [bench.DECKS / "macro.sp", bench.RAMP_DECK])
+def test_compose_rewrites_both_macro_decks(tmp_path, deck):
+    lines = compose_product(deck, tmp_path / "run").read_text().splitlines()
+    assert "xdut vdd 0 pwd isrc0 isrc1 isnk0 isnk1 vbg sitter_bias_vbg" in lines
+    assert ".include cells/sitter_bias.spice" not in lines
+
+
+def test_compose_leaves_a_block_deck_to_the_second_product(tmp_path):
+    deck = bench.DECKS / "loop.sp"
+    lines = compose_product(deck, tmp_path / "run").read_text().splitlines()
+    assert lines[0] == deck.read_text().splitlines()[0]
+    assert not any("sitter_bias" in line for line in lines)
+
+
+def test_compose_refuses_a_macro_deck_it_cannot_rewrite(tmp_path):
+    deck = tmp_path / "case.sp"
+    deck.write_text("* title\n.include cells/sitter_bias.spice\nvsup vdd 0 1.8\n.end\n")
+    with pytest.raises(MeasureError, match="no instance"):
+        compose_product(deck, tmp_path / "run")
+
+
 def test_simulate_fails_when_a_file_is_not_written(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "quiet.sp"
@@ -389,10 +437,19 @@ def test_simulate_fails_on_an_error_in_the_log(tmp_path):
         bench.simulate(deck, tmp_path, ("broken.txt",))
 
 
-def test_bench_outside_the_sign_off_fails():
+@pytest.mark.parametrize("options", [[], ["--top", "sitter_bias_vbg"]])
+def test_bench_outside_the_sign_off_fails(options):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, "benches/model.py", *options], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "SIGNOFF_DIR" in result.stderr
+    assert result.stdout == ""
+
+
+def test_bench_refuses_an_unknown_top():
+    result = subprocess.run([sys.executable, "benches/model.py", "--top", "nokit"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
     assert result.stdout == ""
