@@ -1,4 +1,4 @@
-"""Figures of merit from one sitter_bias testbench run, printed as `name = value` lines."""
+"""Figures of merit from one sitter_bias or sitter_bias_vbg testbench run, printed as `name = value` lines."""
 
 import argparse
 import bisect
@@ -21,6 +21,18 @@ RISE_FRACTION = 0.5
 NOISE_FREQUENCY = 100e3
 SUPPLY_FREQUENCIES = ((1e3, "1khz"), (100e3, "100khz"))
 UNIT_CURRENT = 1e-6
+
+VBG_MIN = 0.9
+VBG_MAX = 1.5
+VBG_NOISE_FREQUENCIES = ((100e3, "vbg_noise_uv"), (1e3, "vbg_noise_1khz_uv"))
+TEMPERATURE_POINTS = 12
+TEMPERATURE_RANGE = (-40.0, 125.0)
+LOOP_PHASE_TOLERANCE = 30.0
+
+# A settling tail with a time constant of up to 50 us that still moves at 1 V/s (1 uV/us) has at
+# most 50 uV to go. That is about 1% of the 6 mV that 30 ppm/C spans from -40 to 125 C, and 2% of
+# the 2.2 mV that 0.5 %/V allows from 1.62 to 1.98 V.
+VBG_SLOPE_MAX = 1.0
 
 PAIR = re.compile(r"\s*([^\s=]+)\s*=\s*(\S+)\s*")
 
@@ -245,18 +257,48 @@ def run_reaches(wave, instant, label):
             f"{wave.scale[0] * 1e6:g} to {wave.end * 1e6:g} us")
 
 
+def check_startup_run(wave, events):
+    """The event lies in the run, which goes on for the start-up margin after it and after the ramp."""
+    run_reaches(wave, events["t_event"], "t_event")
+    for key in ("t_event", "t_ramp_end"):
+        if key in events and wave.end < events[key] + STARTUP_MARGIN:
+            raise MeasureError(
+                f"{wave.path}: run ends at {wave.end * 1e6:g} us, less than "
+                f"{STARTUP_MARGIN * 1e6:g} us after {key} at {events[key] * 1e6:g} us")
+
+
+def vbg_working(value, where):
+    """Report a VBG off its working range, which only a dead or stuck bandgap gives."""
+    if VBG_MIN <= value <= VBG_MAX:
+        return True
+    note(f"VBG at {value:.4g} V over {where} is outside {VBG_MIN:g} to {VBG_MAX:g} V, figure not measured")
+    return False
+
+
+def window_slope(wave, name, window):
+    """Change of the mean from the first to the second half of the window, per second."""
+    start, end = window
+    middle = (start + end) / 2
+    early = window_mean(wave.scale, wave.columns[name], start, middle)
+    late = window_mean(wave.scale, wave.columns[name], middle, end)
+    return (late - early) / (middle - start)
+
+
+def check_settled(wave, name, window, label):
+    slope = window_slope(wave, name, window)
+    if abs(slope) > VBG_SLOPE_MAX:
+        raise MeasureError(
+            f"{wave.path}: {name} still moves at {slope:.3g} mV/ms over the {label} window, "
+            f"more than {VBG_SLOPE_MAX:g} mV/ms")
+
+
 # Benches
 
 def measure_startup(folder, case):
     wave = read_waveform(folder / f"{case}.txt", "time", OUTPUTS)
     events = read_pairs(folder / f"{case}.event", ("t_event",))
     event = events["t_event"]
-    run_reaches(wave, event, "t_event")
-    for key in ("t_event", "t_ramp_end"):
-        if key in events and wave.end < events[key] + STARTUP_MARGIN:
-            raise MeasureError(
-                f"{wave.path}: run ends at {wave.end * 1e6:g} us, less than "
-                f"{STARTUP_MARGIN * 1e6:g} us after {key} at {events[key] * 1e6:g} us")
+    check_startup_run(wave, events)
 
     window = wave.final_window()
     currents = wave.currents(window)
@@ -318,7 +360,13 @@ def measure_startup_current(folder, case):
     currents = wave.currents(window)
     start = max(abs(wave.mean("i_vdd_start", window)), abs(wave.mean("i_vss_start", window)))
     working = live(currents, f"the final window of {wave.path}")
-    return [("i_start_na", start * 1e9 if working else math.nan)] + iout_lines(currents)
+    lines = [("i_start_na", start * 1e9 if working else math.nan)]
+
+    # the bandgap's kick returns through its own rail, and counts with the start-up block
+    if "i_vss_kick" in wave.columns:
+        total = start + abs(wave.mean("i_vss_kick", window))
+        lines.append(("i_start_sum_na", total * 1e9 if working else math.nan))
+    return lines + iout_lines(currents)
 
 
 def measure_supply(folder, case):
@@ -407,6 +455,156 @@ def measure_supply_rejection(folder, case):
     return lines + iout_lines(currents)
 
 
+# Bandgap output of sitter_bias_vbg
+
+def measure_vbg_case(folder, case):
+    """Final VBG of one start-up case, and its settling time from the event."""
+    wave = read_waveform(folder / f"{case}.txt", "time", ("vbg",))
+    events = read_pairs(folder / f"{case}.event", ("t_event",))
+    check_startup_run(wave, events)
+
+    window = wave.final_window()
+    final = wave.mean("vbg", window)
+    working = vbg_working(final, f"the final window of {wave.path}")
+    settle = settle_time(wave.scale, wave.columns["vbg"], final, SETTLE_FRACTION * abs(final), events["t_event"])
+    lines = [("vbg_settle_us", settle * 1e6 if working else math.nan)]
+    if all(name in wave.columns for name in OUTPUTS):
+        lines += iout_lines(wave.currents(window))
+    return final, working, lines
+
+
+def measure_vbg_startup(folder, cases):
+    """VBG's level from the first case, the PWD release, and its settling time in every case."""
+    results = [measure_vbg_case(folder, case) for case in cases]
+    final, working, _ = results[0]
+    lines = [("vbg_v", final if working else math.nan), ("vbg_mv", final * 1e3 if working else math.nan)]
+    return lines + [line for _, _, case_lines in results for line in case_lines]
+
+
+def measure_vbg_temperature(folder, case):
+    wave = read_waveform(folder / f"{case}.txt", "temp", ("vbg", "slope"))
+    temperatures = wave.scale
+    if len(temperatures) != TEMPERATURE_POINTS:
+        raise MeasureError(f"{wave.path}: {len(temperatures)} temperatures, expected {TEMPERATURE_POINTS}")
+    low, high = TEMPERATURE_RANGE
+    if temperatures[0] > low or temperatures[-1] < high:
+        raise MeasureError(
+            f"{wave.path}: temperatures span {temperatures[0]:g} to {temperatures[-1]:g} C, "
+            f"not {low:g} to {high:g} C")
+    for temperature, slope in zip(temperatures, wave.columns["slope"]):
+        if abs(slope) > VBG_SLOPE_MAX:
+            raise MeasureError(
+                f"{wave.path}: VBG at {temperature:g} C still moves at {slope:.3g} mV/ms, "
+                f"more than {VBG_SLOPE_MAX:g} mV/ms")
+
+    values = wave.columns["vbg"]
+    working = all([vbg_working(value, f"{temperature:g} C in {wave.path}")
+                   for temperature, value in zip(temperatures, values)])
+    spread = max(values) - min(values)
+    mean = sum(values) / len(values)
+    coefficient = spread / mean / (temperatures[-1] - temperatures[0]) * 1e6
+    return [("tc_ppm", coefficient if working else math.nan),
+            ("vbg_spread_mv", spread * 1e3 if working else math.nan)]
+
+
+def measure_vbg_line(folder, case):
+    wave = read_waveform(folder / f"{case}.txt", "time", ("vbg",))
+    path = folder / f"{case}.event"
+    events = read_pairs(path, ("t_low_end", "t_high_end", "v_low", "v_high"))
+    step = events["v_high"] - events["v_low"]
+    if step <= 0:
+        raise MeasureError(f"{path}: v_high {events['v_high']:g} V must exceed v_low {events['v_low']:g} V")
+
+    levels = []
+    for label in ("low", "high"):
+        window = wave.window(events[f"t_{label}_end"], label)
+        check_settled(wave, "vbg", window, label)
+        levels.append(wave.mean("vbg", window))
+    low, high = levels
+    working = vbg_working(low, f"the low window of {wave.path}")
+    working = vbg_working(high, f"the high window of {wave.path}") and working
+
+    change = abs(high - low) / ((high + low) / 2) / step * 100
+    return [("vbg_line_pct_per_v", change if working else math.nan),
+            ("vbg_low_v", low), ("vbg_high_v", high)]
+
+
+def measure_vbg_noise(folder, case):
+    path = folder / f"{case}.op"
+    level = read_pairs(path, ("vbg_op",))["vbg_op"]
+    wave = read_waveform(folder / f"{case}.txt", "frequency", ("onoise_spectrum",))
+    densities = [(name, loglog_at(wave.path, wave.scale, wave.columns["onoise_spectrum"], frequency))
+                 for frequency, name in VBG_NOISE_FREQUENCIES]
+
+    working = vbg_working(level, f"the operating point in {path}")
+    lines = [(name, density * 1e6 if working else math.nan) for name, density in densities]
+    return lines + [("vbg_op_v", level)]
+
+
+def unwrap_degrees(phases):
+    unwrapped = [phases[0]]
+    for phase in phases[1:]:
+        step = phase - unwrapped[-1]
+        unwrapped.append(unwrapped[-1] + step - 360 * round(step / 360))
+    return unwrapped
+
+
+def measure_vbg_loop(folder, case):
+    path = folder / f"{case}.op"
+    level = read_pairs(path, ("vbg_op",))["vbg_op"]
+    wave = read_waveform(folder / f"{case}.txt", "frequency", ("t_re", "t_im"))
+    gains = [complex(re, im) for re, im in zip(wave.columns["t_re"], wave.columns["t_im"])]
+    if any(gain == 0 for gain in gains):
+        raise MeasureError(f"{wave.path}: loop gain is zero at some frequency")
+
+    frequencies = wave.scale
+    decibels = [20 * math.log10(abs(gain)) for gain in gains]
+    phases = unwrap_degrees([math.degrees(math.atan2(gain.imag, gain.real)) for gain in gains])
+
+    # Negative feedback leaves T positive and real at low frequency.
+    if abs(phases[0]) > LOOP_PHASE_TOLERANCE:
+        raise MeasureError(
+            f"{wave.path}: loop gain phase is {phases[0]:.1f} degrees at {frequencies[0]:g} Hz, "
+            f"not within {LOOP_PHASE_TOLERANCE:g} of 0, so the loop is not negative feedback")
+    if decibels[0] <= 0:
+        raise MeasureError(f"{wave.path}: loop gain is {decibels[0]:.1f} dB at {frequencies[0]:g} Hz, no 0 dB crossing")
+    if decibels[-1] >= 0:
+        raise MeasureError(f"{wave.path}: loop gain is still {decibels[-1]:.1f} dB at {frequencies[-1]:g} Hz")
+
+    crossings = [index for index in range(1, len(gains)) if (decibels[index - 1] >= 0) != (decibels[index] >= 0)]
+    index = crossings[-1]
+    x0, x1 = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+    share = decibels[index - 1] / (decibels[index - 1] - decibels[index])
+    unity = 10 ** (x0 + share * (x1 - x0))
+    phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+    if len(crossings) > 1:
+        note(f"{wave.path}: the loop gain crosses 0 dB {len(crossings)} times, "
+             f"the last crossing at {unity / 1e3:.4g} kHz is taken")
+
+    # The phase is taken as it is, not less its first value, which a dominant pole near the start
+    # of the sweep has already turned by a degree or so.
+    working = vbg_working(level, f"the operating point in {path}")
+    margin = 180 + phase
+    return [("phase_margin_deg", margin if working else math.nan),
+            ("unity_gain_khz", unity / 1e3 if working else math.nan),
+            ("dc_gain_db", decibels[0] if working else math.nan),
+            ("vbg_op_v", level)]
+
+
+def measure_vbg_stuck(folder, case):
+    wave = read_waveform(folder / f"{case}.txt", "time", ("vbg", "i_q1"))
+    event = read_pairs(folder / f"{case}.event", ("t_event",))["t_event"]
+    end = event + STUCK_SPAN
+    if end > wave.end:
+        raise MeasureError(
+            f"{wave.path}: run ends at {wave.end * 1e6:g} us, before the window ends at {end * 1e6:g} us")
+
+    window = wave.final_window()
+    return [("pnp_ua", window_peak(wave.scale, wave.columns["i_q1"], end) * 1e6),
+            ("pnp_final_ua", abs(wave.mean("i_q1", window)) * 1e6),
+            ("vbg_final_v", wave.mean("vbg", window))]
+
+
 MEASURES = {
     "startup": measure_startup,
     "stuck": measure_stuck,
@@ -416,7 +614,15 @@ MEASURES = {
     "match": measure_match,
     "noise": measure_noise,
     "supply_rejection": measure_supply_rejection,
+    "vbg_startup": measure_vbg_startup,
+    "vbg_temperature": measure_vbg_temperature,
+    "vbg_line": measure_vbg_line,
+    "vbg_noise": measure_vbg_noise,
+    "vbg_loop": measure_vbg_loop,
+    "vbg_stuck": measure_vbg_stuck,
 }
+SEVERAL_CASES = ("startup", "startup_current", "vbg_startup")
+WHOLE_RUN = ("vbg_startup",)
 
 
 # Command line
@@ -444,10 +650,13 @@ def main(argv=None):
 
     # Measure every case before printing, so that a failure prints no figure at all.
     try:
-        if args.kind not in ("startup", "startup_current") and len(args.cases) != 1:
+        if args.kind not in SEVERAL_CASES and len(args.cases) != 1:
             raise MeasureError(f"{args.kind} takes one case, got {len(args.cases)}")
         folder = run_folder(args.dir)
-        lines = [line for case in args.cases for line in MEASURES[args.kind](folder, case)]
+        if args.kind in WHOLE_RUN:
+            lines = MEASURES[args.kind](folder, args.cases)
+        else:
+            lines = [line for case in args.cases for line in MEASURES[args.kind](folder, case)]
     except MeasureError as error:
         note(f"error: {error}")
         return 2

@@ -479,3 +479,405 @@ def test_dir_option_overrides_environment(tmp_path):
     result = run_cli("match", "case", "--dir", str(tmp_path), folder=tmp_path / "elsewhere")
     assert result.returncode == 0
     assert result.stdout.splitlines()[:2] == ["src_diff_pct = 0", "snk_diff_pct = 0"]
+
+
+# Start-up current with the bandgap's kick
+
+@pytest.mark.parametrize("vdd, vss, kick, expected", [(3, -7, 2, 9), (-7, 3, -2, 9), (8, -2, 0.5, 8.5)])
+def test_startup_current_sum_adds_kick_to_larger_supply(tmp_path, vdd, vss, kick, expected):
+    transient(tmp_path / "case.txt", grid(100 * US), [constant(UA)] * 4,
+              i_vdd_start=step(50 * US, 1 * UA, vdd * NA), i_vss_start=step(50 * US, -1 * UA, vss * NA),
+              i_vss_kick=step(50 * US, 1 * UA, kick * NA))
+    lines = measure.measure_startup_current(tmp_path, "case")
+    assert values(lines, "i_start_na") == [pytest.approx(max(abs(vdd), abs(vss)), rel=1e-6)]
+    assert values(lines, "i_start_sum_na") == [pytest.approx(expected, rel=1e-6)]
+
+
+def test_startup_current_sum_guarded(tmp_path):
+    transient(tmp_path / "case.txt", grid(100 * US), [constant(UA)] * 3 + [constant(0.3 * UA)],
+              i_vdd_start=constant(3 * NA), i_vss_start=constant(-3 * NA), i_vss_kick=constant(NA))
+    lines = measure.measure_startup_current(tmp_path, "case")
+    assert math.isnan(values(lines, "i_start_sum_na")[0])
+
+
+def test_startup_current_without_kick_column_has_no_sum(tmp_path):
+    transient(tmp_path / "case.txt", grid(100 * US), [constant(UA)] * 4,
+              i_vdd_start=constant(3 * NA), i_vss_start=constant(-3 * NA))
+    lines = measure.measure_startup_current(tmp_path, "case")
+    assert [name for name, _ in lines] == ["i_start_na"] + ["iout_ua"] * 4
+
+
+# Bandgap output
+
+VBG = 1.22
+
+
+def vbg_table(path, times, vbg, **extra):
+    columns = {"time": times, "vbg": [vbg(t) for t in times]}
+    columns.update({name: [signal(t) for t in times] for name, signal in extra.items()})
+    write_table(path, columns)
+
+
+def vbg_case(folder, case, vbg, event, end=None, **events):
+    end = event + 200 * US if end is None else end
+    vbg_table(folder / f"{case}.txt", grid(end), vbg)
+    write_pairs(folder / f"{case}.event", t_event=event, **events)
+
+
+@pytest.mark.parametrize("first, second", [(1.22, 1.25), (1.25, 1.22)])
+def test_vbg_level_from_first_case_and_settling_of_each(tmp_path, first, second):
+    vbg_case(tmp_path, "release", approach(20 * US, 10 * US, final=first), 20 * US)
+    vbg_case(tmp_path, "ramp", approach(11 * US, 5 * US, final=second), 11 * US, t_ramp_end=12 * US)
+    lines = measure.measure_vbg_startup(tmp_path, ["release", "ramp"])
+    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv", "vbg_settle_us", "vbg_settle_us"]
+    assert values(lines, "vbg_v") == [pytest.approx(first, rel=1e-6)]
+    assert values(lines, "vbg_mv") == [pytest.approx(first * 1e3, rel=1e-6)]
+    assert values(lines, "vbg_settle_us") == [pytest.approx(10 * math.log(100), rel=0.01),
+                                              pytest.approx(5 * math.log(100), rel=0.01)]
+
+
+def test_vbg_settling_takes_last_exit_from_band(tmp_path):
+    settled = approach(0.0, 5 * US, final=VBG)
+
+    def overshoot(t):
+        return settled(t) + 0.03 * max(0.0, 1 - abs(t - 71 * US) / US)
+
+    vbg_case(tmp_path, "case", overshoot, 0.0)
+    [settle] = values(measure.measure_vbg_startup(tmp_path, ["case"]), "vbg_settle_us")
+    # 30 mV peak, 12.2 mV band: the band is left last on the way down, at 71 + (1 - 12.2 / 30) us
+    assert settle == pytest.approx(71 + 1 - 12.2 / 30, rel=1e-3)
+
+
+def test_vbg_startup_keeps_output_currents(tmp_path):
+    times = grid(220 * US)
+    vbg_table(tmp_path / "case.txt", times, approach(0.0, 5 * US, final=VBG),
+              **dict(zip(OUTPUTS, [constant(1.0 * UA), constant(1.1 * UA), constant(0.9 * UA), constant(1.2 * UA)])))
+    write_pairs(tmp_path / "case.event", t_event=0.0)
+    lines = measure.measure_vbg_startup(tmp_path, ["case"])
+    assert values(lines, "iout_ua") == pytest.approx([1.0, 1.1, 0.9, 1.2])
+
+
+@pytest.mark.parametrize("level", [0.0, 0.5, 1.7, -1.2])
+def test_vbg_off_working_range_prints_nan(tmp_path, level):
+    vbg_case(tmp_path, "case", approach(0.0, 5 * US, final=level), 0.0)
+    result = run_cli("vbg_startup", "case", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["vbg_v = nan", "vbg_mv = nan", "vbg_settle_us = nan"]
+    assert "outside 0.9 to 1.5 V" in result.stderr
+
+
+def test_vbg_run_shorter_than_margin_fails(tmp_path):
+    vbg_case(tmp_path, "case", approach(20 * US, 5 * US, final=VBG), 20 * US, end=160 * US)
+    with pytest.raises(measure.MeasureError, match="150 us after t_event"):
+        measure.measure_vbg_startup(tmp_path, ["case"])
+
+    vbg_case(tmp_path, "case", approach(20 * US, 5 * US, final=VBG), 20 * US, end=200 * US, t_ramp_end=100 * US)
+    with pytest.raises(measure.MeasureError, match="t_ramp_end"):
+        measure.measure_vbg_startup(tmp_path, ["case"])
+
+
+def test_vbg_startup_later_case_failing_prints_nothing(tmp_path):
+    vbg_case(tmp_path, "release", approach(20 * US, 5 * US, final=VBG), 20 * US)
+    vbg_table(tmp_path / "ramp.txt", grid(200 * US), constant(VBG))
+    result = run_cli("vbg_startup", "release", "ramp", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "ramp.event" in result.stderr
+
+
+def test_vbg_startup_needs_vbg_column(tmp_path):
+    startup_case(tmp_path, [approach(0.0, 5 * US)] * 4)
+    result = run_cli("vbg_startup", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert "missing column vbg" in result.stderr
+
+
+# Temperature coefficient
+
+TEMPERATURES = [-40 + 15 * index for index in range(12)]
+
+
+def temperature_case(folder, vbg, temperatures=TEMPERATURES, slope=lambda temperature: 0.0):
+    write_table(folder / "case.txt", {"temp": temperatures,
+                                      "vbg": [vbg(temperature) for temperature in temperatures],
+                                      "slope": [slope(temperature) for temperature in temperatures]})
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_box_coefficient_of_straight_line(tmp_path, sense):
+    # 20 ppm/C about the mean temperature of 42.5 C, rising or falling
+    temperature_case(tmp_path, lambda temperature: VBG * (1 + sense * 20e-6 * (temperature - 42.5)))
+    lines = measure.measure_vbg_temperature(tmp_path, "case")
+    assert values(lines, "tc_ppm") == [pytest.approx(20.0, rel=1e-6)]
+    assert values(lines, "vbg_spread_mv") == [pytest.approx(VBG * 20e-6 * 165 * 1e3, rel=1e-6)]
+
+
+def test_box_coefficient_of_parabola(tmp_path):
+    # 1 uV/C^2 about 42.5 C: highest at 35 and 50 C (7.5 C off), lowest at both ends (82.5 C off)
+    temperature_case(tmp_path, lambda temperature: VBG - 1e-6 * (temperature - 42.5) ** 2)
+    spread = 1e-6 * (82.5 ** 2 - 7.5 ** 2)
+    mean = VBG - 1e-6 * sum((temperature - 42.5) ** 2 for temperature in TEMPERATURES) / 12
+    [coefficient] = values(measure.measure_vbg_temperature(tmp_path, "case"), "tc_ppm")
+    assert coefficient == pytest.approx(spread / mean / 165 * 1e6, rel=1e-6)
+    assert coefficient == pytest.approx(33.6, abs=0.1)
+
+
+@pytest.mark.parametrize("temperatures, message", [
+    (TEMPERATURES[:11], "11 temperatures, expected 12"),
+    (TEMPERATURES[:11] + [130], None),
+    ([-40 + 14 * index for index in range(12)], "span -40 to 114 C"),
+    ([-25 + 15 * index for index in range(12)], "span -25 to 140 C"),
+])
+def test_temperature_points_and_span(tmp_path, temperatures, message):
+    temperature_case(tmp_path, constant(VBG), temperatures=temperatures)
+    if message is None:
+        assert values(measure.measure_vbg_temperature(tmp_path, "case"), "tc_ppm") == [0.0]
+    else:
+        with pytest.raises(measure.MeasureError, match=message):
+            measure.measure_vbg_temperature(tmp_path, "case")
+
+
+@pytest.mark.parametrize("slope", [1.5, -1.5])
+def test_temperature_point_still_moving_fails(tmp_path, slope):
+    temperature_case(tmp_path, constant(VBG), slope=lambda temperature: slope if temperature == 65 else 0.5)
+    with pytest.raises(measure.MeasureError, match="at 65 C still moves"):
+        measure.measure_vbg_temperature(tmp_path, "case")
+
+
+def test_temperature_dead_point_prints_nan(tmp_path):
+    temperature_case(tmp_path, lambda temperature: 0.02 if temperature == -40 else VBG)
+    result = run_cli("vbg_temperature", "case", folder=tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["tc_ppm = nan", "vbg_spread_mv = nan"]
+    assert "-40 C" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["temperature_unsorted.txt", "temperature_no_slope.txt"])
+def test_garbled_temperature_table_fails(tmp_path, name):
+    shutil.copy(CASES / name, tmp_path / "case.txt")
+    result = run_cli("vbg_temperature", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case.txt" in result.stderr
+
+
+def test_temperature_takes_one_case(tmp_path):
+    temperature_case(tmp_path, constant(VBG))
+    result = run_cli("vbg_temperature", "case", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert "takes one case" in result.stderr
+
+
+# Line regulation
+
+def vbg_line_case(folder, low, high, **events):
+    vbg_table(folder / "case.txt", grid(120 * US), step(55 * US, low, high))
+    events = {"t_low_end": 50 * US, "t_high_end": 120 * US, "v_low": 1.62, "v_high": 1.98, **events}
+    write_pairs(folder / "case.event", **events)
+
+
+@pytest.mark.parametrize("low, high", [(1.2200, 1.2222), (1.2222, 1.2200)])
+def test_vbg_line_regulation(tmp_path, low, high):
+    vbg_line_case(tmp_path, low, high)
+    lines = measure.measure_vbg_line(tmp_path, "case")
+    assert values(lines, "vbg_line_pct_per_v") == [pytest.approx(0.0022 / 1.2211 / 0.36 * 100, rel=1e-6)]
+    assert values(lines, "vbg_low_v") == [pytest.approx(low)]
+    assert values(lines, "vbg_high_v") == [pytest.approx(high)]
+
+
+def test_vbg_line_window_still_moving_fails(tmp_path):
+    vbg_table(tmp_path / "case.txt", grid(120 * US), lambda t: VBG + 2.0 * (t - 120 * US))
+    write_pairs(tmp_path / "case.event", t_low_end=50 * US, t_high_end=120 * US, v_low=1.62, v_high=1.98)
+    with pytest.raises(measure.MeasureError, match="low window"):
+        measure.measure_vbg_line(tmp_path, "case")
+
+
+def test_vbg_line_slope_below_bound_passes(tmp_path):
+    vbg_table(tmp_path / "case.txt", grid(120 * US), lambda t: VBG + 0.5 * t)
+    write_pairs(tmp_path / "case.event", t_low_end=50 * US, t_high_end=120 * US, v_low=1.62, v_high=1.98)
+    [change] = values(measure.measure_vbg_line(tmp_path, "case"), "vbg_line_pct_per_v")
+    assert change == pytest.approx(0.5 * 70 * US / VBG / 0.36 * 100, rel=1e-3)
+
+
+def test_vbg_line_supply_must_rise(tmp_path):
+    vbg_line_case(tmp_path, VBG, VBG, v_low=1.98, v_high=1.62)
+    with pytest.raises(measure.MeasureError, match="must exceed"):
+        measure.measure_vbg_line(tmp_path, "case")
+
+
+def test_vbg_line_dead_level_prints_nan(tmp_path):
+    vbg_line_case(tmp_path, 0.01, VBG)
+    lines = measure.measure_vbg_line(tmp_path, "case")
+    assert math.isnan(values(lines, "vbg_line_pct_per_v")[0])
+
+
+# Noise
+
+def vbg_noise_case(folder, white, level=VBG, stop=10e6):
+    frequencies = [10 ** (1.03 + index / 20) for index in range(160) if 10 ** (1.03 + index / 20) <= stop]
+    density = flicker_and_white(white)
+    write_table(folder / "case.txt", {"frequency": frequencies, "onoise_spectrum": [density(f) for f in frequencies]})
+    write_pairs(folder / "case.op", vbg_op=level)
+
+
+def test_vbg_noise_at_100khz_and_1khz(tmp_path):
+    vbg_noise_case(tmp_path, 0.2e-6)
+    lines = measure.measure_vbg_noise(tmp_path, "case")
+    assert [name for name, _ in lines] == ["vbg_noise_uv", "vbg_noise_1khz_uv", "vbg_op_v"]
+    assert values(lines, "vbg_noise_uv") == [pytest.approx(0.2 * math.sqrt(1.1), rel=0.005)]
+    assert values(lines, "vbg_noise_1khz_uv") == [pytest.approx(0.2 * math.sqrt(11), rel=0.005)]
+
+
+def test_vbg_noise_dead_operating_point_prints_nan(tmp_path):
+    vbg_noise_case(tmp_path, 0.2e-6, level=0.05)
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[:2] == ["vbg_noise_uv = nan", "vbg_noise_1khz_uv = nan"]
+    assert "operating point" in result.stderr
+
+
+def test_vbg_noise_spectrum_must_reach_100khz(tmp_path):
+    vbg_noise_case(tmp_path, 0.2e-6, stop=50e3)
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "outside the spectrum" in result.stderr
+
+
+def test_vbg_noise_missing_operating_point_fails(tmp_path):
+    vbg_noise_case(tmp_path, 0.2e-6)
+    (tmp_path / "case.op").unlink()
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert "case.op" in result.stderr
+
+
+# Loop gain
+
+def loop_frequencies():
+    return [10 ** (-2 + index / 20) for index in range(201)]
+
+
+def two_pole(gain, first, second):
+    return lambda f: gain / ((1 + 1j * f / first) * (1 + 1j * f / second))
+
+
+def loop_case(folder, loop, level=VBG):
+    frequencies = loop_frequencies()
+    gains = [loop(f) for f in frequencies]
+    write_table(folder / "case.txt", {"frequency": frequencies,
+                                      "t_re": [gain.real for gain in gains],
+                                      "t_im": [gain.imag for gain in gains]})
+    write_pairs(folder / "case.op", vbg_op=level)
+
+
+def two_pole_margin(gain, first, second):
+    # |T| = 1 solved for the square of the unity-gain frequency
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    phase = math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    return unity, 180 - phase
+
+
+@pytest.mark.parametrize("gain, first, second", [(1e4, 1.0, 30e3), (1e3, 10.0, 5e3), (3e4, 0.5, 200e3)])
+def test_phase_margin_of_two_pole_loop(tmp_path, gain, first, second):
+    loop_case(tmp_path, two_pole(gain, first, second))
+    unity, margin = two_pole_margin(gain, first, second)
+    lines = measure.measure_vbg_loop(tmp_path, "case")
+    assert values(lines, "phase_margin_deg") == [pytest.approx(margin, abs=0.3)]
+    assert values(lines, "unity_gain_khz") == [pytest.approx(unity / 1e3, rel=0.01)]
+    assert values(lines, "dc_gain_db") == [pytest.approx(20 * math.log10(gain), abs=0.01)]
+
+
+def test_phase_margin_of_three_pole_loop_below_zero(tmp_path):
+    # The phase passes -180 degrees before the crossing, which the unwrapped phase keeps.
+    def loop(f):
+        return 1e4 / ((1 + 1j * f / 1.0) * (1 + 1j * f / 3e3) * (1 + 1j * f / 5e3))
+
+    loop_case(tmp_path, loop)
+    frequencies = loop_frequencies()
+    [margin] = values(measure.measure_vbg_loop(tmp_path, "case"), "phase_margin_deg")
+    unity = next(f for f in frequencies if abs(loop(f)) < 1)
+    expected = 180 - math.degrees(math.atan(unity / 1.0) + math.atan(unity / 3e3) + math.atan(unity / 5e3))
+    assert expected < 0
+    assert margin == pytest.approx(expected, abs=3)
+
+
+def test_loop_takes_last_of_several_crossings(tmp_path):
+    base = two_pole(1e4, 1.0, 1e6)
+
+    def bumped(f):
+        return base(f) * (1 + 4 * math.exp(-(math.log10(f / 30e3) / 0.1) ** 2))
+
+    loop_case(tmp_path, bumped)
+    result = run_cli("vbg_loop", "case", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "crosses 0 dB 3 times" in result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    unity = float(figures["unity_gain_khz"]) * 1e3
+    assert 30e3 < unity < 60e3
+    assert abs(bumped(unity)) == pytest.approx(1, abs=0.05)
+    expected = 180 - math.degrees(math.atan(unity / 1.0) + math.atan(unity / 1e6))
+    assert float(figures["phase_margin_deg"]) == pytest.approx(expected, abs=0.5)
+
+
+def test_positive_feedback_loop_fails(tmp_path):
+    gain = two_pole(1e4, 1.0, 30e3)
+    loop_case(tmp_path, lambda f: -gain(f))
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        measure.measure_vbg_loop(tmp_path, "case")
+
+
+@pytest.mark.parametrize("loop, message", [
+    (two_pole(0.5, 1.0, 30e3), "no 0 dB crossing"),
+    (two_pole(1e14, 1.0, 1e4), "still"),
+])
+def test_loop_without_final_crossing_fails(tmp_path, loop, message):
+    loop_case(tmp_path, loop)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_vbg_loop(tmp_path, "case")
+
+
+def test_loop_dead_operating_point_prints_nan(tmp_path):
+    loop_case(tmp_path, two_pole(1e4, 1.0, 30e3), level=0.0)
+    lines = measure.measure_vbg_loop(tmp_path, "case")
+    assert math.isnan(values(lines, "phase_margin_deg")[0])
+    assert values(lines, "vbg_op_v") == [0.0]
+
+
+def test_loop_missing_column_fails(tmp_path):
+    shutil.copy(CASES / "loop_no_imaginary.txt", tmp_path / "case.txt")
+    write_pairs(tmp_path / "case.op", vbg_op=VBG)
+    result = run_cli("vbg_loop", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert "missing column t_im" in result.stderr
+
+
+# Bandgap without its kick
+
+def test_vbg_stuck_reports_largest_pnp_current_in_window(tmp_path):
+    def pulse(at, height):
+        return lambda t: height * max(0.0, 1 - abs(t - at) / US)
+
+    def current(t):
+        return pulse(30 * US, -0.2 * UA)(t) + pulse(100 * US, 0.05 * UA)(t) + pulse(170 * US, 3 * UA)(t)
+
+    vbg_table(tmp_path / "case.txt", grid(200 * US), constant(0.01), i_q1=current)
+    write_pairs(tmp_path / "case.event", t_event=20 * US)
+    lines = measure.measure_vbg_stuck(tmp_path, "case")
+    assert lines[0] == ("pnp_ua", pytest.approx(0.2, rel=1e-6))
+    assert lines[1] == ("pnp_final_ua", pytest.approx(0.0, abs=1e-9))
+    assert lines[2] == ("vbg_final_v", pytest.approx(0.01))
+
+
+def test_vbg_stuck_final_current_and_window(tmp_path):
+    vbg_table(tmp_path / "case.txt", grid(200 * US), constant(VBG), i_q1=step(50 * US, 0.0, 0.5 * UA))
+    write_pairs(tmp_path / "case.event", t_event=20 * US)
+    lines = measure.measure_vbg_stuck(tmp_path, "case")
+    assert lines[:2] == [("pnp_ua", pytest.approx(0.5)), ("pnp_final_ua", pytest.approx(0.5))]
+
+    write_pairs(tmp_path / "case.event", t_event=120 * US)
+    with pytest.raises(measure.MeasureError, match="before the window ends"):
+        measure.measure_vbg_stuck(tmp_path, "case")
