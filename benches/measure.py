@@ -621,7 +621,7 @@ MEASURES = {
     "vbg_loop": measure_vbg_loop,
     "vbg_stuck": measure_vbg_stuck,
 }
-SEVERAL_CASES = ("startup", "startup_current", "vbg_startup")
+SEVERAL_CASES = ("startup", "startup_current", "vbg_startup", "vbg_stuck")
 WHOLE_RUN = ("vbg_startup",)
 
 
