@@ -549,6 +549,24 @@ def unwrap_degrees(phases):
     return unwrapped
 
 
+def loop_gain_margin(path, frequencies, decibels, phases):
+    """Smallest -|T| in dB where the phase falls through -180 degrees.
+
+    A phase that never reaches -180 degrees within the sweep leaves the gain at the last
+    frequency, a lower bound of the margin.
+    """
+    margins = []
+    for index in range(1, len(phases)):
+        if phases[index - 1] > -180 >= phases[index]:
+            share = (phases[index - 1] + 180) / (phases[index - 1] - phases[index])
+            margins.append(-(decibels[index - 1] + share * (decibels[index] - decibels[index - 1])))
+    if not margins:
+        note(f"{path}: the phase stays above -180 degrees up to {frequencies[-1]:g} Hz, "
+             f"so the gain there is given as the gain margin")
+        return -decibels[-1]
+    return min(margins)
+
+
 def measure_vbg_loop(folder, case):
     path = folder / f"{case}.op"
     level = read_pairs(path, ("vbg_op",))["vbg_op"]
@@ -585,7 +603,9 @@ def measure_vbg_loop(folder, case):
     # of the sweep has already turned by a degree or so.
     working = vbg_working(level, f"the operating point in {path}")
     margin = 180 + phase
+    gain_margin = loop_gain_margin(wave.path, frequencies, decibels, phases)
     return [("phase_margin_deg", margin if working else math.nan),
+            ("gain_margin_db", gain_margin if working else math.nan),
             ("unity_gain_khz", unity / 1e3 if working else math.nan),
             ("dc_gain_db", decibels[0] if working else math.nan),
             ("vbg_op_v", level)]

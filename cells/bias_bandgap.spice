@@ -83,7 +83,12 @@ xr2_53 r2_52 r2_53 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 xr2_54 r2_53 e3 VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * amplifier input pair and tail
+* The branch sources drive both inputs mostly in common mode, and the tail node follows them
+* through the pair's gate capacitance, which left a gain margin of only 4 dB at ff_hot. The
+* capacitors hold the tail node above the unity-gain frequency.
 xmt s PCORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 $ 0.2 uA; with xcc it sets the slew rate, and so the start-up time
+xct1 VSS s VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=18 $ 3 pF on the tail node in two gates
+xct2 VSS s VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=18
 xpa1 da ve1 s VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20 $ LVT for headroom at ss, -40 C with VEB near 0.79 V; two units a side, 1200 um2, for about 0.45 mV of offset
 xpa2 da ve1 s VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20
 xpb1 o1 ve2 s VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=20

@@ -881,3 +881,32 @@ def test_vbg_stuck_final_current_and_window(tmp_path):
     write_pairs(tmp_path / "case.event", t_event=120 * US)
     with pytest.raises(measure.MeasureError, match="before the window ends"):
         measure.measure_vbg_stuck(tmp_path, "case")
+
+
+def triple_pole(gain, pole):
+    return lambda f: gain / (1 + 1j * f / pole) ** 3
+
+
+def test_gain_margin_of_triple_pole_loop(tmp_path):
+    # The phase reaches -180 degrees at sqrt(3) times the pole, where |T| is an eighth of the gain
+    loop_case(tmp_path, triple_pole(4.0, 10e3))
+    lines = measure.measure_vbg_loop(tmp_path, "case")
+    assert values(lines, "gain_margin_db") == [pytest.approx(20 * math.log10(8 / 4.0), abs=0.05)]
+    assert values(lines, "phase_margin_deg") == [pytest.approx(27.1, abs=0.3)]
+
+
+@pytest.mark.parametrize("first, second", [(-6.0, -3.0), (-3.0, -6.0)])
+def test_gain_margin_takes_the_worse_crossing(first, second):
+    # The phase falls through -180 degrees twice, half-way between samples each time
+    frequencies = [1e3, 2e3, 3e3, 4e3, 5e3]
+    phases = [-170.0, -190.0, -170.0, -190.0, -200.0]
+    decibels = [first + 1, first - 1, second + 1, second - 1, -20.0]
+    margin = measure.loop_gain_margin("case", frequencies, decibels, phases)
+    assert margin == pytest.approx(min(-first, -second))
+
+
+def test_gain_margin_without_phase_crossing_is_last_gain(tmp_path):
+    loop_case(tmp_path, two_pole(1e4, 1.0, 30e3))
+    lines = measure.measure_vbg_loop(tmp_path, "case")
+    last = abs(two_pole(1e4, 1.0, 30e3)(loop_frequencies()[-1]))
+    assert values(lines, "gain_margin_db") == [pytest.approx(-20 * math.log10(last), abs=0.01)]
