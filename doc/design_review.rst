@@ -6,8 +6,10 @@ failing case, and the plan was changed for all of them. Findings 13 and 14 were 
 the first cut, and they changed the architecture, so they are kept here with the same weight.
 Findings 15 to 18 come from a review of the first cut, with probes on the schematic, and findings
 19 to 21 from a review of the drawn macro. Finding 20a was met while covering finding 20. Findings
-27 to 30 come from a review of the released macro. The last column names the bench, row or test of
-this project that covers the case, and for findings 27 to 30 the run that covered it.
+22 to 26 come from a review of the plan of the second product, sitter_bias_vbg, before its design
+work, and findings 27 to 30 from a review of the released macro. Findings 31 to 37 were met during
+the first cut of the second product's bandgap. The last column names the bench, row or test of
+this project that covers the case, and from finding 22 on the run that covered it.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +186,52 @@ this project that covers the case, and for findings 27 to 30 the run that covere
        conducts while the stack charges and is off once it has (note Keeper too slow while its
        stack is not charged).
      - ``keeper_start`` at every corner, its second case
+   * - 22
+     - high
+     - A release of CTRL only when both cores run lets the bandgap hold or fire the loop's kick
+       again. With the PNPs drawn 1:1 there is no running state, so CTRL never lets go, and at
+       ss_cold a PMOS-input bandgap needs about 1.55 V while the loop runs from about 1.1 V, so
+       PCORE is pulled on a slow ramp. The current outputs would then depend on the bandgap.
+     - The loop's kick is released by NBIAS alone, as released. The bandgap is kicked by a current
+       mirrored from PCORE and cut off by a threshold device on Q1's VEB.
+     - every locked row on sitter_bias_vbg, and the planted fault ``pnp_ratio_one``, which fails
+       ``vbg_typical`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a); with that fault applied to a copy, ``signoff sim`` of startup_pwd,
+       startup_current, noise and supply at tt, ff_hot and ss_cold gave the same current figures as
+       without it
+   * - 23
+     - high
+     - An AND release needs new ports or devices in bias_startup, which would change the released
+       block, and start-up devices placed in bias_bandgap escape the start-up current row, which
+       reads bias_startup's own ammeters.
+     - bias_startup is unchanged. The kick in bias_bandgap returns through its own port VSSK, and a
+       row of the second product adds its current to bias_startup's.
+     - ``startup_current_summed`` (7.50 nA at ff_hot) and the three configurations of sitter_bias
+       in CI
+   * - 24
+     - medium
+     - A current-mode core at zero coefficient carries about 1.16 times its PTAT current in each
+       branch, 3.0 uA with an amplifier, which takes the macro over the 12 uA supply row.
+     - The bandgap is voltage mode, three branches of about 0.52 uA and an amplifier of 0.45 uA.
+     - ``supply_current`` on sitter_bias_vbg, 11.16 uA at tt (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 25
+     - medium
+     - With bias_startup removed the reference is dead and so is the bandgap's amplifier, so a
+       stuck bench always shows a zero state; a detector on a branch current would also pass a
+       state in which only the resistors conduct.
+     - The zero-state bench leaves only the kick's rail VSSK open, keeps bias_startup, and reads
+       Q1's emitter current.
+     - ``vbg_stuck``, run by ``signoff sim`` at the five corners on commit d95902a: without its
+       kick the bandgap starts at every corner, on the 10 us ramp and after a PWD release, because
+       the amplifier, biased from the running reference, sees Q1's VEB above R1's top by about
+       UT ln 8 at any current and drives the branches on; no zero state was reached
+   * - 26
+     - medium
+     - A box coefficient needs several temperatures in one figure, while each corner fixes one, and
+       an operating point may land in the zero state.
+     - One deck steps the temperature from -40 to 125 C, each point a transient from a PWD release
+       read once settled. Two rows, at most 30 ppm/C at tt and at most 60 ppm/C at ss_cold and
+       ff_hot.
+     - ``vbg_tc_typical`` (22.96 ppm/C) and ``vbg_tc_corners`` (23.68 ppm/C at ss_cold) (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
    * - 27
      - high
      - The LEF abstract is not safe for place and route. No pin has a use or a direction, so VDD and
@@ -225,3 +273,51 @@ this project that covers the case, and for findings 27 to 30 the run that covere
      - The bench, the row's text and the README name the second case as the bypass's. A stack not
        charged at the end of a fast ramp is the power-up case of finding 28.
      - ``keeper_start``, with its cases named ``keeper`` and ``bypass`` (release runs on commit 7226802)
+   * - 31
+     - high
+     - A kick through a PMOS switch from VG, its gate on Q1's emitter, stalls at ss_hot with VG near
+       0.94 V, above where the branch sources conduct, and VBG settles 131.5 us after the release.
+     - An NMOS kick on VG whose gate is pulled up by a 12-device PCORE mirror and pulled down by
+       ``xmd`` on Q1's VEB (note Bandgap kick cut off through VG).
+     - ``vbg_startup`` (78.9 us worst, at ss_hot) and ``startup_current_summed`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 32
+     - medium
+     - A 25 nA amplifier tail with a 1.8 pF Miller capacitor slews VG at about 14 mV/us, and VBG
+       settles about 100 us after the release at tt.
+     - A 0.2 uA tail and about 1.25 pF with a zero resistor of about 1 MOhm (note Bandgap start-up
+       limited by the amplifier's slew rate).
+     - ``vbg_startup`` and ``vbg_startup_mismatch`` (60.8 us worst) (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 33
+     - high
+     - At ff_hot a strongly inverted mirror load leaves the LVT pair 0.12 V, the first stage loses
+       its gain and VBG reads 1.333 V.
+     - An LVT mirror load nearer weak inversion, and the second stage at the load's current density
+       (note Bandgap offset from the input pair's headroom at ff_hot).
+     - ``vbg_process`` and ``vbg_tc_corners`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 34
+     - medium
+     - With 8/20 um branch sources the output branch's source leaves saturation at 1.62 V and
+       125 C, and the line regulation at ff_hot is 0.48 %/V.
+     - Branch sources of 16/20 um (note Bandgap line regulation at ff_hot).
+     - ``vbg_line_regulation`` (0.34 %/V at ff_hot) (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 35
+     - medium
+     - One LVT unit of 30/20 um a side in the input pair gives a sigma of VBG of 0.85% over 30
+       samples.
+     - Two units a side, and a larger Miller capacitor for the phase margin (note Bandgap spread
+       over mismatch).
+     - ``vbg_sigma`` (7.04 mV, 0.57%) (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 36
+     - low
+     - Split into unit segments, the resistors' ratio moves by the segments' end resistance and the
+       box coefficient rises from 20 to 40 ppm/C at tt.
+     - 54 units of R2 against 5 of R1 (note Bandgap temperature coefficient after splitting the
+       resistors into units).
+     - ``vbg_tc_typical`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 37
+     - medium
+     - The loop's phase margin is above 60 degrees, but the phase falls to -180 degrees within a
+       factor of 1.6 above the unity-gain frequency, with only 4.1 dB of gain margin at ff_hot, and
+       a step into VGM rings.
+     - About 3 pF from the amplifier's tail node to VSS (note Bandgap gain margin).
+     - ``vbg_gain_margin`` (11.7 dB at ff_hot) and ``vbg_phase_margin`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
