@@ -223,7 +223,7 @@ this project that covers the case, and from finding 22 on the run that covered i
      - ``vbg_stuck``, run by ``signoff sim`` at the five corners on commit d95902a: without its
        kick the bandgap starts at every corner, on the 10 us ramp and after a PWD release, because
        the amplifier, biased from the running reference, sees Q1's VEB above R1's top by about
-       UT ln 8 at any current and drives the branches on; no zero state was reached
+       UT ln 8 at any current below the running one and drives the branches on; no zero state was reached
    * - 26
      - medium
      - A box coefficient needs several temperatures in one figure, while each corner fixes one, and

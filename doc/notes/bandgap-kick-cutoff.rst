@@ -28,5 +28,11 @@ the kick can rise to VDD, so the kick is strong at every corner, and ``xmd`` com
 fixed NMOS threshold, well below the running VEB at every corner. Its price is the stack's steady
 current, which the summed start-up current row holds.
 
+On the first cut the bandgap also starts with its kick left open, at every corner, on the 10 us
+ramp and after a PWD release (bench ``vbg_stuck``). The amplifier takes its bias from the running
+reference, and at any current below the running one it sees Q1's emitter above the top of R1 by
+about UT ln 8, so it drives the branches on by itself. The kick stays as the guard against a zero
+state that these runs do not reach.
+
 The figures above come from transients of the macro with trial copies of the bandgap on the
 schematic, at the sign-off's corner settings with no mismatch, before the first cut was committed.
