@@ -1,7 +1,13 @@
-# sitter_bias
+# sitter_bias and sitter_bias_vbg
 
-sitter_bias is a 1 uA bias generator macro for a sensor-interface chip on SKY130, built from 1.8 V
-devices except for the start-up's keeper stack, which uses the kit's thick-oxide PMOS at the same
+This project holds two bias macros for a sensor-interface chip on SKY130. sitter_bias is a 1 uA
+bias generator with two current sources and two current sinks, signed off and released as it
+stands. sitter_bias_vbg is the same macro with a fifth block, a bandgap that delivers a voltage
+VBG near 1.237 V, started through the running reference by the same start-up block. The second
+product is at its first cut: its four shared blocks are the drawn and extracted ones, and the
+bandgap is simulated from its schematic.
+
+sitter_bias is built from 1.8 V devices except for the start-up's keeper stack, which uses the kit's thick-oxide PMOS at the same
 1.8 V supply for its smaller channel charge. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
 the loop on a PWD release or a VDD ramp, and then turns itself off from NBIAS through a threshold
 device, so that it leaves only a few nanoamps and no noise once the reference runs. A coupling
@@ -23,10 +29,13 @@ sources and two cascoded sinks deliver 1 uA each.
            │  ▼        │                                       │                 │
          bias_startup: kick on PCORE and VCASP, threshold device on NBIAS,       │
                        coupling capacitor from PWDBD, keeper and its bypass      │
+                                                                                 │
+         bias_bandgap (sitter_bias_vbg only): PNPs 1:8, amplifier and kick ──────┼──► VBG
+                       biased from PCORE, kick shut off by Q1's VEB              │
         VSS ─────────────────────────────────────────────────────────────────────┘
 ```
 
-## Results
+## Results of sitter_bias
 
 Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
 between the blocks taken from the extraction of the whole macro. The figures come from the
@@ -109,6 +118,103 @@ and that one is measured and missed at 125 C. The release stands with that row o
 unmet. A designer who needs the dead state to hold without the start-up at 125 C cannot rely on
 this macro for it. With the start-up in place, which is how the macro is delivered, every start-up
 row is met at every corner.
+
+## sitter_bias_vbg
+
+### The bandgap
+
+bias_bandgap is a voltage-mode bandgap. Three matched PMOS sources (16/20 um, about 0.52 uA each
+at 27 C) feed Q1, one unit of the kit's vertical PNP `sky130_fd_pr__pnp_05v5_W3p40L3p40`; R1 above
+eight units in parallel; and R2 above a third unit, whose top is VBG. An amplifier holds Q1's
+emitter and the top of R1 equal, so R1 carries UT ln 8 and VBG = VEB + (R2 / R1) UT ln 8. R1 and
+R2 are 5 and 54 unit segments of `res_high_po` (0.35/20 um), whose ratio sets both the level and
+the temperature coefficient. The amplifier is two stages: an LVT PMOS input pair (two 30/20 um
+units a side) on a 0.2 uA tail, an LVT NMOS mirror load, and an NMOS common-source stage on a
+0.25 uA load that drives the sources' gates, with a Miller capacitor of about 1.25 pF and a zero
+resistor of about 1 MOhm. Every current of the amplifier and the kick is mirrored from PCORE, so
+the bandgap runs only once the reference does, and power-down turns it off with VBG pulled to VSS.
+
+We chose voltage mode over current mode for the supply current. Voltage mode with three branches
+near 0.5 uA and an amplifier of 0.45 uA adds about 2.1 uA, and the macro draws 11.16 uA at tt
+against the specification's 12 uA. A current-mode core at zero coefficient carries about 1.16
+times its PTAT current in each branch, about 3 uA in all, which would exceed the row, or needs two
+CTAT resistors of about 4.6 MOhm. Voltage mode leaves only about 0.39 V across the sources at
+1.62 V, so they have no cascodes and line regulation rests on the loop gain (84 dB at tt). The
+input pair is LVT because its input level is VEB, up to 0.79 V at ss and -40 C, and a standard
+pair would leave its tail no headroom. The pair's size is set by mismatch: the offset appears on
+VBG multiplied by 1 + R2/R1, about 11.
+
+The bandgap shares the start-up without changing it. bias_startup still releases the loop's kick
+from NBIAS alone, so nothing in the bandgap can hold or fire it. The bandgap's own kick is an NMOS
+that pulls the sources' gates down, its gate pulled up by twelve long PMOS in series on PCORE
+(1 to 3 nA) and pulled down by a threshold device whose gate is Q1's emitter. Once Q1 conducts,
+that device takes the stack's current and the kick lets go; the stack's current is the kick's only
+steady current, and it returns through its own port VSSK so that the start-up current row can add
+it to bias_startup's. In the first cut the bandgap also starts with the kick left open, at every
+corner, on a 10 us ramp and after a PWD release (`vbg_stuck`, run by `signoff sim` on commit
+d95902a): the amplifier, biased from the running reference, sees Q1's emitter above the top of R1
+by about UT ln 8 at any current below the running one and turns the branches on by itself. The
+kick stays as the guard against a zero state that these runs do not reach.
+
+### Results of sitter_bias_vbg
+
+The figures below come from the sign-off's table of `signoff run signoff/sitter_bias_vbg.toml` on
+commit d95902a, which ended SIGNOFF OPEN. They are on the four drawn blocks extracted with their
+wire loads, and on bias_bandgap's schematic, which has no layout yet, so no wire of the bandgap is
+counted. The configuration includes the locked limits of sitter_bias, so every row of the
+specification is judged on the second product, followed by the project's rows for VBG. The stated
+nominal of VBG is 1.237 V, at tt, 1.8 V and 27 C, into 10 pF with no DC load.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met |
+| Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.568 | us | ss_cold | met |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.953 | us | ss_cold | met |
+| Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.923 | us | tt sample 2 | met |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.337 | us | tt sample 2 | met |
+| Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met |
+| Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed; out of reach, as for sitter_bias |
+| Start-up circuit current once settled | at most 10 | 5.1817 | nA | ff_cold | met |
+| Output current noise at 100 kHz, each output | at most 2 | 1.2476 | pA/rtHz | ff_hot | met |
+| Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met |
+| Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3797 | % | ss_cold, sigma of 30 samples | met |
+| Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.6794 | % | ss_cold, sigma of 30 samples | met |
+| Supply current with PWD low | at most 12 | 11.163 | uA | tt | met |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.64864 | % | ff_cold | met |
+| Supply current with PWD high | at most 20 | 12.59 | nA | ff_hot | met (stretch) |
+| Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met (stretch) |
+| VBG at typical, 1.8 V and 27 C, 10 pF and no DC load, within 1% of 1.237 V | at least 1.2246, at most 1.2494 | 1.2371 | V | tt | met |
+| VBG at 27 C at every process corner, no trim, within 3% of 1.237 V | at least 1.1999, at most 1.2741 | 1.2382 | V | ss_cold temp=27 | met |
+| VBG within 1% of its final value after the PWD release, and after VDD crosses 1.62 V on the 10 us and 1 ms ramps | at most 100 | 78.902 | us | ss_hot | met |
+| VBG within 1% after the PWD release and both ramps, 30 mismatch samples | at most 100 | 60.8 | us | tt sample 22 | met |
+| Sigma of VBG over 30 mismatch samples, at most 1% of 1.237 V | at most 12.37 | 7.0432 | mV | tt, sigma of 30 samples | met |
+| Temperature coefficient of VBG, box method from -40 to 125 C, typical process | at most 30 | 22.959 | ppm/C | tt | met |
+| Temperature coefficient of VBG, box method from -40 to 125 C, slow and fast process | at most 60 | 23.675 | ppm/C | ss_cold | met |
+| VBG change from 1.62 to 1.98 V | at most 0.5 | 0.34137 | %/V | ff_hot | met |
+| VBG noise density at 100 kHz behind its 10 pF load | at most 1 | 0.55512 | uV/rtHz | ff_hot | met |
+| Phase margin of the bandgap amplifier's loop, from its loop gain by double injection at vlg | at least 45 | 82.868 | deg | ff_hot | met |
+| Gain margin of the bandgap amplifier's loop, from the same loop gain | at least 10 | 11.727 | dB | ff_hot | met |
+| Current of every start-up device once settled, bias_startup's and the bandgap kick's, after the PWD release and after a power-up | at most 10 | 7.4961 | nA | ff_hot | met |
+
+The row without the start-up is missed at ff_hot only, as for sitter_bias; at ss_hot it stays at
+0.09% here, against 108.4% in sitter_bias, held by the bandgap's gates on PCORE. It has its own
+line in `signoff/pending` and the same records of attempts. The noise density of VBG at 1 kHz is
+2.83 to 2.94 uV/rtHz over the corners, from the amplifier's flicker noise. The gain margin row is
+the project's own: the phase margin alone did not show that a step into the loop rang near
+100 kHz until the amplifier's tail node was held by 3 pF (note Bandgap gain margin). The
+operating points of the noise and loop benches converge only through ngspice's transient fallback;
+each bench checks that VBG sits at its running level before it prints a figure.
+
+The planted fault of the second product draws the PNP array 1:1. It fails the VBG row at tt, and
+on a patched copy (`signoff sim` at tt, ff_hot and ss_cold) the current outputs' start-up, noise,
+start-up current and supply figures were those of the intact macro.
+
+Not built yet, and listed in `signoff/pending`: bias_bandgap's layout (its schematic devices add up
+to well over the plan's 4,000 um^2, mostly the input pair's 2,400 um^2 of gates, the PNP array and
+the resistors), the second macro's layout and its own blocks and macro configurations, VBG in the
+model, and the datasheet's VBG section.
 
 ## Model and datasheet
 
@@ -195,6 +301,7 @@ the obstructions, and build a grid of metal4 and metal5 straps over the placed m
 | PWD | input | power-down, high turns the macro off; 1.8 V logic, no pull resistor | metal2, right edge |
 | ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V | metal2, right and left edge (LEF: analog output) |
 | ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V | metal2, right and left edge (LEF: analog output) |
+| VBG | output | sitter_bias_vbg only: the bandgap voltage, 1.237 V nominal, unbuffered, for a high-impedance load (10 pF, no DC load); at VSS in power-down | not drawn yet |
 
 ## Running it
 
@@ -203,6 +310,7 @@ On a fresh machine, from the top of the checkout:
 ```
 make setup check      # the unit tests, the layout from source, then the sign-off of every configuration
 make layout           # the four blocks and the macro as GDS, and the macro's LEF, in build/layout
+make product-decks    # sitter_bias_vbg's versions of the sitter_bias benches, in build/benches
 make wires            # the wire loads between the blocks, from the macro's extraction, on their own rails
 make picture          # doc/sitter_bias_layout.png, through KLayout's Python module ($PYTHON_EXE)
 make crossings        # the corner crossings, outside CI
@@ -222,20 +330,24 @@ as those of the release runs above. `make datasheet` took about 6 minutes more, 
 the benches in `benches/` at each corner and over the mismatch samples, checks DRC, LVS and the
 extraction of the drawn blocks and macro, and holds every figure to the locked limits in
 `signoff/*.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The three
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The four
 configurations are `sitter_bias` (every row of the specification, on the extracted blocks),
-`sitter_bias_blocks` (DRC, LVS and one row for each drawn block) and `sitter_bias_macro` (the
-whole macro extracted flat, and its area).
+`sitter_bias_blocks` (DRC, LVS and one row for each drawn block), `sitter_bias_macro` (the
+whole macro extracted flat, and its area) and `sitter_bias_vbg` (every row of the specification
+and the VBG rows on the second product). The second product's benches of the specification's rows
+are those of sitter_bias, written by `benches/product_decks.py` into `build/benches/sitter_bias_vbg/`
+with the macro replaced by sitter_bias_vbg and 10 pF on VBG. Its start-up current bench and the VBG
+benches are its own, in `benches/vbg/`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit for each block, `sitter_bias.spice`, which wires them, and the wire loads between them |
+| `cells/` | one hand-written subcircuit for each block, `sitter_bias.spice` and `sitter_bias_vbg.spice`, which wire them into the two products, and the wire loads between the blocks |
 | `layout/` | one Magic script for each block and one for the macro, the shared drawing steps, the GDS and LEF writer, and the wire-load script |
-| `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their waveforms into figures |
+| `benches/` | one ngspice deck for each bench, the second product's own decks in `vbg/`, `product_decks.py`, which writes its versions of the others, and `measure.py`, which turns their waveforms into figures |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration and the 10 ms ramp of the corner crossings |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, and the harness in which the model bench runs it on the PWD release and the VDD ramp |
-| `tests/` | unit tests of the measurements, the model and its bench, the wire loads, the datasheet's generator and the LEF abstract, their input cases, and the planted faults |
+| `tests/` | unit tests of the measurements, the model and its bench, the product decks, the wire loads, the datasheet's generator and the LEF abstract, their input cases, and the planted faults |
 | `doc/` | the datasheet with its curves and their generator, the design review table, the notes on design failures, the records of the self-start attempts, the corner crossings and the layout picture with its script |
