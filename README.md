@@ -321,10 +321,11 @@ make datasheet        # a fresh sign-off, then the datasheet's curves and tables
 Netgen, KLayout, OpenROAD and the kit are there, prints the open items and then runs `make setup
 check`. The machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD, the
 SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone
-of commit 8f7ed1f, with an empty HOME, took 3 min 8 s on 8 cores with nothing else running. It
-passed 181 unit tests and ended with the verdicts OPEN, PASS and PASS, and its tables were the same
-as those of the release runs above. `make datasheet` took about 6 minutes more, outside CI, and
-`make crossings` under a minute.
+of commit 901a89f, with an empty HOME, took 8 min 39 s on 8 cores with nothing else running. It
+passed 268 unit tests and ended with the verdicts OPEN, PASS, PASS and OPEN for `sitter_bias`,
+`sitter_bias_blocks`, `sitter_bias_macro` and `sitter_bias_vbg`. Its table of sitter_bias_vbg was
+the same as that of the run on d95902a above. `make datasheet` takes about 6 minutes more, outside
+CI, and `make crossings` under a minute.
 
 `signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
 the benches in `benches/` at each corner and over the mismatch samples, checks DRC, LVS and the
