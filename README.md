@@ -323,8 +323,9 @@ check`. The machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayo
 SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone
 of commit 901a89f, with an empty HOME, took 8 min 39 s on 8 cores with nothing else running. It
 passed 268 unit tests and ended with the verdicts OPEN, PASS, PASS and OPEN for `sitter_bias`,
-`sitter_bias_blocks`, `sitter_bias_macro` and `sitter_bias_vbg`. Its table of sitter_bias_vbg was
-the same as that of the run on d95902a above. `make datasheet` takes about 6 minutes more, outside
+`sitter_bias_blocks`, `sitter_bias_macro` and `sitter_bias_vbg`. The worst figures of its
+sitter_bias table were those of the release runs above, and its table of sitter_bias_vbg was the
+same as that of the run on d95902a above. `make datasheet` takes about 6 minutes more, outside
 CI, and `make crossings` under a minute.
 
 `signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
