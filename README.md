@@ -207,6 +207,13 @@ the project's own: the phase margin alone did not show that a step into the loop
 operating points of the noise and loop benches converge only through ngspice's transient fallback;
 each bench checks that VBG sits at its running level before it prints a figure.
 
+VBG has no buffer, so a fast supply step reaches it. In the line bench's step from 1.62 to 1.98 V
+in 10 us, VBG rose by 0.10 V at ff_hot, 0.16 V at tt and 0.26 V at ss_cold (the waveforms of the
+run on d95902a), and it came back within 1% about 40 us after the step. During the step the branch
+sources' gate lags the supply by up to 60 mV, and the output branch's extra current charges the
+10 pF load, which then discharges through R2. No row of the specification covers it, and a chip
+that steps its supply while it uses VBG must allow for it.
+
 The planted fault of the second product draws the PNP array 1:1. It fails the VBG row at tt, and
 on a patched copy (`signoff sim` at tt, ff_hot and ss_cold) the current outputs' start-up, noise,
 start-up current and supply figures were those of the intact macro.
