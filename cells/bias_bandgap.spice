@@ -107,7 +107,7 @@ xnb4 nb3 da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=20
 * second stage and compensation
 xcs VG o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20 $ the load's current density at 0.25 uA, so o1 sits at da and the systematic offset stays near 0.1 mV
 xml VG PCORE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 $ a quarter of xmp1, 0.25 uA
-xcc VG cz sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.25 pF, unity gain near 65 kHz at tt
+xcc VG cz sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.25 pF, unity gain near 55 kHz at tt
 xrz1 cz z1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 1 MOhm in ten pieces, a left-half-plane zero near the unity-gain frequency
 xrz2 z1 z2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrz3 z2 z3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
