@@ -28,6 +28,10 @@ VBG_NOISE_FREQUENCIES = ((100e3, "vbg_noise_uv"), (1e3, "vbg_noise_1khz_uv"))
 TEMPERATURE_POINTS = 12
 TEMPERATURE_RANGE = (-40.0, 125.0)
 LOOP_PHASE_TOLERANCE = 30.0
+VBG_PSR_BAND = (10.0, 1e6)
+VBG_PSR_FREQUENCIES = ((1e3, "vbg_psr_1khz"), (10e3, "vbg_psr_10khz"), (100e3, "vbg_psr_100khz"),
+                       (1e6, "vbg_psr_1mhz"))
+VBG_PSR_POINTS_PER_DECADE = 20
 
 # A settling tail with a time constant of up to 50 us that still moves at 1 V/s (1 uV/us) has at
 # most 50 uV to go. That is about 1% of the 6 mV that 30 ppm/C spans from -40 to 125 C, and 2% of
@@ -625,6 +629,94 @@ def measure_vbg_stuck(folder, case):
             ("vbg_final_v", wave.mean("vbg", window))]
 
 
+def vbg_over_vdd(wave):
+    """|VBG / VDD| at each frequency, both complex as the deck writes them."""
+    ratios = []
+    for index, frequency in enumerate(wave.scale):
+        vbg = complex(wave.columns["vbg_re"][index], wave.columns["vbg_im"][index])
+        vdd = complex(wave.columns["vdd_re"][index], wave.columns["vdd_im"][index])
+        if vdd == 0:
+            raise MeasureError(f"{wave.path}: VDD is zero at {frequency:g} Hz, no ratio")
+        ratios.append(abs(vbg / vdd))
+    return ratios
+
+
+def check_band(wave):
+    """The sweep covers the band densely enough that no peak falls between two points."""
+    low, high = VBG_PSR_BAND
+    frequencies = wave.scale
+    if frequencies[0] > low or frequencies[-1] < high:
+        raise MeasureError(
+            f"{wave.path}: sweep spans {frequencies[0]:g} to {frequencies[-1]:g} Hz, "
+            f"not {low:g} to {high:g} Hz")
+    widest = 10 ** (1 / VBG_PSR_POINTS_PER_DECADE) * (1 + 1e-9)
+    for previous, frequency in zip(frequencies, frequencies[1:]):
+        if frequency > low and previous < high and frequency / previous > widest:
+            raise MeasureError(
+                f"{wave.path}: {previous:g} to {frequency:g} Hz is a wider step than "
+                f"{VBG_PSR_POINTS_PER_DECADE} points a decade")
+
+
+def band_peak(wave, ratios):
+    """Largest ratio in the band and its frequency, the band's edges taken between samples."""
+    low, high = VBG_PSR_BAND
+    candidates = [(loglog_at(wave.path, wave.scale, ratios, edge), edge) for edge in (low, high)]
+    candidates += [(ratio, frequency) for frequency, ratio in zip(wave.scale, ratios)
+                   if low <= frequency <= high]
+    return max(candidates)
+
+
+def measure_vbg_supply_rejection(folder, case):
+    path = folder / f"{case}.op"
+    level = read_pairs(path, ("vbg_op",))["vbg_op"]
+    wave = read_waveform(folder / f"{case}.txt", "frequency", ("vbg_re", "vbg_im", "vdd_re", "vdd_im"))
+    check_band(wave)
+    ratios = vbg_over_vdd(wave)
+    points = [(name, loglog_at(wave.path, wave.scale, ratios, frequency))
+              for frequency, name in VBG_PSR_FREQUENCIES]
+    peak, where = band_peak(wave, ratios)
+
+    working = vbg_working(level, f"the operating point in {path}")
+    lines = [(name, ratio if working else math.nan) for name, ratio in points]
+    lines += [("vbg_psr_max", peak if working else math.nan),
+              ("vbg_psr_max_khz", where / 1e3 if working else math.nan)]
+    return lines + [("vbg_op_v", level)]
+
+
+def step_excursion(wave, start, end, label):
+    """Settled VBG over the last 10 us before end, and the largest |VBG - settled| from start to end."""
+    window = wave.window(end, label)
+    check_settled(wave, "vbg", window, label)
+    settled = wave.mean("vbg", window)
+    xs, ys = wave.scale, wave.columns["vbg"]
+    first, last = bisect.bisect_right(xs, start), bisect.bisect_left(xs, end)
+    samples = [interpolate(xs, ys, start)] + ys[first:last] + [interpolate(xs, ys, end)]
+    return settled, max(abs(value - settled) for value in samples)
+
+
+def measure_vbg_supply_step(folder, case):
+    wave = read_waveform(folder / f"{case}.txt", "time", ("vbg",))
+    path = folder / f"{case}.event"
+    events = read_pairs(path, ("t_down", "t_up", "t_end"))
+    down, up, end = events["t_down"], events["t_up"], events["t_end"]
+    if not down < up < end:
+        raise MeasureError(f"{path}: expected t_down < t_up < t_end, got {down:g}, {up:g}, {end:g} s")
+
+    before = wave.window(down, "before the fall")
+    check_settled(wave, "vbg", before, "before the fall")
+    high = wave.mean("vbg", before)
+    low, fall = step_excursion(wave, down, up, "before the rise")
+    final, rise = step_excursion(wave, up, end, "final")
+
+    working = vbg_working(high, f"the window before the fall in {wave.path}")
+    working = vbg_working(low, f"the window before the rise in {wave.path}") and working
+    working = vbg_working(final, f"the final window of {wave.path}") and working
+    lines = [("vbg_step_down_mv", fall * 1e3), ("vbg_step_up_mv", rise * 1e3),
+             ("vbg_step_mv", max(fall, rise) * 1e3)]
+    lines = [(name, value if working else math.nan) for name, value in lines]
+    return lines + [("vbg_high_v", high), ("vbg_low_v", low)]
+
+
 MEASURES = {
     "startup": measure_startup,
     "stuck": measure_stuck,
@@ -640,6 +732,8 @@ MEASURES = {
     "vbg_noise": measure_vbg_noise,
     "vbg_loop": measure_vbg_loop,
     "vbg_stuck": measure_vbg_stuck,
+    "vbg_supply_rejection": measure_vbg_supply_rejection,
+    "vbg_supply_step": measure_vbg_supply_step,
 }
 SEVERAL_CASES = ("startup", "startup_current", "vbg_startup", "vbg_stuck")
 WHOLE_RUN = ("vbg_startup",)

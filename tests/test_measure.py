@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -910,3 +911,269 @@ def test_gain_margin_without_phase_crossing_is_last_gain(tmp_path):
     lines = measure.measure_vbg_loop(tmp_path, "case")
     last = abs(two_pole(1e4, 1.0, 30e3)(loop_frequencies()[-1]))
     assert values(lines, "gain_margin_db") == [pytest.approx(-20 * math.log10(last), abs=0.01)]
+
+
+# Supply rejection of VBG
+
+def psr_frequencies(start=10.0, stop=1e6, per_decade=40):
+    count = round(math.log10(stop / start) * per_decade)
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def psr_case(folder, ratio, frequencies=None, level=VBG, vdd=lambda f: 0.8 * complex(math.cos(0.3), -math.sin(0.3))):
+    # VDD below 1 V and turned in phase, as the 10 Ohm source impedance leaves it
+    frequencies = psr_frequencies() if frequencies is None else frequencies
+    supplies = [vdd(f) for f in frequencies]
+    outputs = [ratio(f) * supply for f, supply in zip(frequencies, supplies)]
+    write_table(folder / "case.txt", {"frequency": frequencies,
+                                      "vbg_re": [value.real for value in outputs],
+                                      "vbg_im": [value.imag for value in outputs],
+                                      "vdd_re": [value.real for value in supplies],
+                                      "vdd_im": [value.imag for value in supplies]})
+    write_pairs(folder / "case.op", vbg_op=level)
+
+
+def resonance(gain, centre, quality):
+    return lambda f: gain / (1 - (f / centre) ** 2 + 1j * f / (quality * centre))
+
+
+def test_vbg_psr_of_flat_ratio(tmp_path):
+    psr_case(tmp_path, constant(0.02j))
+    lines = measure.measure_vbg_supply_rejection(tmp_path, "case")
+    assert [name for name, _ in lines] == ["vbg_psr_1khz", "vbg_psr_10khz", "vbg_psr_100khz", "vbg_psr_1mhz",
+                                           "vbg_psr_max", "vbg_psr_max_khz", "vbg_op_v"]
+    assert [value for _, value in lines[:5]] == pytest.approx([0.02] * 5, rel=1e-6)
+    assert values(lines, "vbg_op_v") == [pytest.approx(VBG)]
+
+
+def test_vbg_psr_of_peaked_ratio(tmp_path):
+    # Q = 3 peaks at centre * sqrt(1 - 1 / 18), placed on the sample at 56.234 kHz
+    peak = 10 * 10 ** (150 / 40)
+    centre = peak / math.sqrt(1 - 1 / 18)
+    ratio = resonance(0.1, centre, 3.0)
+    psr_case(tmp_path, ratio)
+    lines = measure.measure_vbg_supply_rejection(tmp_path, "case")
+    assert values(lines, "vbg_psr_max") == [pytest.approx(0.3 / math.sqrt(1 - 1 / 36), rel=1e-6)]
+    assert values(lines, "vbg_psr_max_khz") == [pytest.approx(peak / 1e3, rel=1e-6)]
+    for frequency, name in [(1e3, "vbg_psr_1khz"), (10e3, "vbg_psr_10khz"), (100e3, "vbg_psr_100khz"),
+                            (1e6, "vbg_psr_1mhz")]:
+        assert values(lines, name) == [pytest.approx(abs(ratio(frequency)), rel=1e-6)]
+
+
+@pytest.mark.parametrize("ratio, edge", [
+    (lambda f: 0.05 * (1j * f / 10e6) / (1 + 1j * f / 10e6), 1e6),
+    (lambda f: 0.05 / (1 + 1j * f / 1e3), 10.0),
+])
+def test_vbg_psr_max_at_band_edge(tmp_path, ratio, edge):
+    psr_case(tmp_path, ratio)
+    lines = measure.measure_vbg_supply_rejection(tmp_path, "case")
+    assert values(lines, "vbg_psr_max") == [pytest.approx(abs(ratio(edge)), rel=1e-6)]
+    assert values(lines, "vbg_psr_max_khz") == [pytest.approx(edge / 1e3, rel=1e-6)]
+
+
+def test_vbg_psr_max_ignores_peak_beyond_band(tmp_path):
+    # The resonance at 3 MHz lies outside the band, so the band's largest value is at 1 MHz,
+    # taken between the samples either side of it
+    ratio = resonance(0.01, 3e6, 5.0)
+    psr_case(tmp_path, ratio, frequencies=psr_frequencies(start=7.0, stop=1e7, per_decade=23))
+    lines = measure.measure_vbg_supply_rejection(tmp_path, "case")
+    assert values(lines, "vbg_psr_max") == [pytest.approx(abs(ratio(1e6)), rel=2e-3)]
+    assert values(lines, "vbg_psr_max_khz") == [pytest.approx(1000.0)]
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (10.0, 500e3, "not 10 to 1e\\+06 Hz"),
+    (20.0, 1e6, "not 10 to 1e\\+06 Hz"),
+])
+def test_vbg_psr_sweep_must_cover_band(tmp_path, start, stop, message):
+    psr_case(tmp_path, constant(0.02), frequencies=psr_frequencies(start=start, stop=stop))
+    result = run_cli("vbg_supply_rejection", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert re.search(message, result.stderr)
+
+
+def test_vbg_psr_sparse_sweep_fails(tmp_path):
+    psr_case(tmp_path, constant(0.02), frequencies=psr_frequencies(per_decade=10))
+    with pytest.raises(measure.MeasureError, match="wider step than 20 points a decade"):
+        measure.measure_vbg_supply_rejection(tmp_path, "case")
+
+    psr_case(tmp_path, constant(0.02), frequencies=psr_frequencies(per_decade=20))
+    assert values(measure.measure_vbg_supply_rejection(tmp_path, "case"), "vbg_psr_max") == [pytest.approx(0.02)]
+
+
+def test_vbg_psr_missing_column_fails(tmp_path):
+    psr_case(tmp_path, constant(0.02))
+    table = (tmp_path / "case.txt").read_text().splitlines()
+    kept = [" ".join(line.split()[:4]) for line in table]
+    (tmp_path / "case.txt").write_text("\n".join(kept) + "\n")
+    result = run_cli("vbg_supply_rejection", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "missing column vdd_im" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["case.op", "case.txt"])
+def test_vbg_psr_missing_file_fails(tmp_path, name):
+    psr_case(tmp_path, constant(0.02))
+    (tmp_path / name).unlink()
+    result = run_cli("vbg_supply_rejection", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+
+
+@pytest.mark.parametrize("name", ["case.op", "case.txt"])
+def test_vbg_psr_garbled_number_fails(tmp_path, name):
+    psr_case(tmp_path, constant(0.02))
+    path = tmp_path / name
+    text = path.read_text()
+    marker = "e-01" if name == "case.txt" else "e+00"
+    assert marker in text
+    path.write_text(text.replace(marker, "x-01" if name == "case.txt" else "x+00", 1))
+    result = run_cli("vbg_supply_rejection", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "not a number" in result.stderr
+
+
+def test_vbg_psr_zero_supply_fails(tmp_path):
+    psr_case(tmp_path, constant(0.02), vdd=lambda f: 0j if f == 1e3 else 1 + 0j)
+    with pytest.raises(measure.MeasureError, match="VDD is zero at 1000 Hz"):
+        measure.measure_vbg_supply_rejection(tmp_path, "case")
+
+
+@pytest.mark.parametrize("level", [0.02, 1.7])
+def test_vbg_psr_dead_level_prints_nan(tmp_path, level):
+    psr_case(tmp_path, constant(0.02), level=level)
+    result = run_cli("vbg_supply_rejection", "case", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [
+        "vbg_psr_1khz = nan", "vbg_psr_10khz = nan", "vbg_psr_100khz = nan", "vbg_psr_1mhz = nan",
+        "vbg_psr_max = nan", "vbg_psr_max_khz = nan", f"vbg_op_v = {level:g}"]
+    assert "operating point" in result.stderr
+
+
+# Supply step on VBG
+
+STEP_DOWN, STEP_UP, STEP_END = 100 * US, 200 * US, 300 * US
+
+
+def bump(at, height, width=1 * US):
+    return lambda t: height * max(0.0, 1 - abs(t - at) / width)
+
+
+def step_case(folder, vbg, **events):
+    vbg_table(folder / "case.txt", grid(STEP_END), vbg)
+    write_pairs(folder / "case.event", **{"t_down": STEP_DOWN, "t_up": STEP_UP, "t_end": STEP_END, **events})
+
+
+def step_response(high, low, down, up):
+    """high before the fall, low after it, with a bump of down then of up 5 us into each hold."""
+    levels = step(STEP_DOWN, high, low, rise=10 * US)
+    back = step(STEP_UP, 0.0, high - low, rise=10 * US)
+    first, second = bump(STEP_DOWN + 5 * US, down), bump(STEP_UP + 5 * US, up)
+    return lambda t: levels(t) + back(t) + first(t) + second(t)
+
+
+@pytest.mark.parametrize("down, up", [(-0.030, 0.050), (-0.050, 0.030)])
+def test_vbg_step_excursion_of_each_step(tmp_path, down, up):
+    step_case(tmp_path, step_response(VBG, VBG - 0.002, down, up))
+    lines = measure.measure_vbg_supply_step(tmp_path, "case")
+    assert [name for name, _ in lines] == ["vbg_step_down_mv", "vbg_step_up_mv", "vbg_step_mv",
+                                           "vbg_high_v", "vbg_low_v"]
+    # Each bump rides on its 10 us edge, 5 us in, where VBG is still 1 mV short of the next level
+    assert values(lines, "vbg_step_down_mv") == [pytest.approx(-down * 1e3 - 1.0, rel=1e-6)]
+    assert values(lines, "vbg_step_up_mv") == [pytest.approx(up * 1e3 - 1.0, rel=1e-6)]
+    assert values(lines, "vbg_step_mv") == [pytest.approx(max(-down, up) * 1e3 - 1.0, rel=1e-6)]
+    assert values(lines, "vbg_high_v") == [pytest.approx(VBG)]
+    assert values(lines, "vbg_low_v") == [pytest.approx(VBG - 0.002)]
+
+
+def test_vbg_step_counts_from_settled_level_after_step(tmp_path):
+    # No overshoot: each deviation is the 20 mV between the levels, at the start of the step
+    step_case(tmp_path, step_response(VBG, VBG - 0.020, 0.0, 0.0))
+    lines = measure.measure_vbg_supply_step(tmp_path, "case")
+    assert lines[:3] == [("vbg_step_down_mv", pytest.approx(20.0, rel=1e-6)),
+                         ("vbg_step_up_mv", pytest.approx(20.0, rel=1e-6)),
+                         ("vbg_step_mv", pytest.approx(20.0, rel=1e-6))]
+
+
+def test_vbg_step_ignores_glitch_before_fall(tmp_path):
+    response = step_response(VBG, VBG, -0.010, 0.004)
+    glitch = bump(50 * US, 0.3)
+    step_case(tmp_path, lambda t: response(t) + glitch(t))
+    lines = measure.measure_vbg_supply_step(tmp_path, "case")
+    assert values(lines, "vbg_step_mv") == [pytest.approx(10.0, rel=1e-6)]
+
+
+@pytest.mark.parametrize("start, label", [(STEP_DOWN - 10 * US, "before the fall"),
+                                          (STEP_UP - 10 * US, "before the rise"),
+                                          (STEP_END - 10 * US, "final")])
+def test_vbg_step_unsettled_level_fails(tmp_path, start, label):
+    response = step_response(VBG, VBG, -0.010, 0.010)
+
+    def drifting(t):
+        return response(t) + (2.0 * (t - start) if start <= t <= start + 10 * US else 0.0)
+
+    step_case(tmp_path, drifting)
+    with pytest.raises(measure.MeasureError, match=f"still moves .* over the {label} window"):
+        measure.measure_vbg_supply_step(tmp_path, "case")
+
+
+@pytest.mark.parametrize("high, low", [(0.02, 0.02), (VBG, 0.02), (1.7, 1.7)])
+def test_vbg_step_dead_level_prints_nan(tmp_path, high, low):
+    step_case(tmp_path, step_response(high, low, -0.010, 0.010))
+    result = run_cli("vbg_supply_step", "case", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[:3] == ["vbg_step_down_mv = nan", "vbg_step_up_mv = nan", "vbg_step_mv = nan"]
+    assert "outside 0.9 to 1.5 V" in result.stderr
+
+
+@pytest.mark.parametrize("events, message", [
+    ({"t_up": 90 * US}, "t_down < t_up < t_end"),
+    ({"t_end": 400 * US}, "final window"),
+    ({"t_down": 5 * US}, "before the fall window"),
+])
+def test_vbg_step_events_outside_run_or_out_of_order_fail(tmp_path, events, message):
+    step_case(tmp_path, constant(VBG), **events)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_vbg_supply_step(tmp_path, "case")
+
+
+@pytest.mark.parametrize("name", ["case.txt", "case.event"])
+def test_vbg_step_missing_file_fails(tmp_path, name):
+    step_case(tmp_path, constant(VBG))
+    (tmp_path / name).unlink()
+    result = run_cli("vbg_supply_step", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+
+
+def test_vbg_step_missing_column_and_event_fail(tmp_path):
+    vbg_table(tmp_path / "case.txt", grid(STEP_END), constant(VBG), vdd=constant(1.8))
+    table = [line.split() for line in (tmp_path / "case.txt").read_text().splitlines()]
+    (tmp_path / "case.txt").write_text("\n".join(f"{row[0]} {row[2]}" for row in table) + "\n")
+    write_pairs(tmp_path / "case.event", t_down=STEP_DOWN, t_up=STEP_UP, t_end=STEP_END)
+    result = run_cli("vbg_supply_step", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert "missing column vbg" in result.stderr
+
+    step_case(tmp_path, constant(VBG))
+    write_pairs(tmp_path / "case.event", t_down=STEP_DOWN, t_up=STEP_UP)
+    result = run_cli("vbg_supply_step", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "missing t_end" in result.stderr
+
+
+def test_vbg_step_garbled_number_fails(tmp_path):
+    step_case(tmp_path, constant(VBG))
+    lines = (tmp_path / "case.txt").read_text().splitlines()
+    lines[1500] = lines[1500].replace("e+00", "e+0O")
+    (tmp_path / "case.txt").write_text("\n".join(lines) + "\n")
+    result = run_cli("vbg_supply_step", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case.txt:1501: not a number" in result.stderr
