@@ -87,6 +87,13 @@ class Waveform:
     def final_window(self):
         return self.window(self.end, "final")
 
+    def until(self, end):
+        """The waveform cut at end, with its value there interpolated."""
+        last = bisect.bisect_left(self.scale, end)
+        columns = {name: values[:last] + [interpolate(self.scale, values, end)]
+                   for name, values in self.columns.items()}
+        return Waveform(self.path, self.scale[:last] + [end], columns)
+
     def mean(self, name, window):
         return window_mean(self.scale, self.columns[name], *window)
 
@@ -192,6 +199,13 @@ def settling_instant(xs, ys, target, tolerance):
     return x0 + (edge - y0) * (x1 - x0) / (y1 - y0)
 
 
+def rise_above(xs, ys, final, event):
+    """Highest excursion of ys above final from the event on, in % of final, 0 when none."""
+    first = bisect.bisect_right(xs, event)
+    peak = max([interpolate(xs, ys, event)] + ys[first:])
+    return max(0.0, peak - final) / final * 100
+
+
 def reverse_peak(xs, columns, event):
     """Largest current against the outputs' own direction from the event on, 0 when none."""
     first = bisect.bisect_left(xs, event)
@@ -257,13 +271,13 @@ def run_reaches(wave, instant, label):
             f"{wave.scale[0] * 1e6:g} to {wave.end * 1e6:g} us")
 
 
-def check_startup_run(wave, events):
+def check_startup_run(wave, events, span="run"):
     """The event lies in the run, which goes on for the start-up margin after it and after the ramp."""
     run_reaches(wave, events["t_event"], "t_event")
     for key in ("t_event", "t_ramp_end"):
         if key in events and wave.end < events[key] + STARTUP_MARGIN:
             raise MeasureError(
-                f"{wave.path}: run ends at {wave.end * 1e6:g} us, less than "
+                f"{wave.path}: {span} ends at {wave.end * 1e6:g} us, less than "
                 f"{STARTUP_MARGIN * 1e6:g} us after {key} at {events[key] * 1e6:g} us")
 
 
@@ -458,16 +472,26 @@ def measure_supply_rejection(folder, case):
 # Bandgap output of sitter_bias_vbg
 
 def measure_vbg_case(folder, case):
-    """Final VBG of one start-up case, and its settling time from the event."""
+    """Final VBG of one start-up case, its settling time from the event and its peak above the final value."""
     wave = read_waveform(folder / f"{case}.txt", "time", ("vbg",))
     events = read_pairs(folder / f"{case}.event", ("t_event",))
-    check_startup_run(wave, events)
+    event = events["t_event"]
+
+    # Cases that share one run end their window where the next pulse starts
+    span = "run"
+    if "t_window_end" in events:
+        run_reaches(wave, events["t_window_end"], "t_window_end")
+        wave = wave.until(events["t_window_end"])
+        span = "window"
+    check_startup_run(wave, events, span)
 
     window = wave.final_window()
     final = wave.mean("vbg", window)
     working = vbg_working(final, f"the final window of {wave.path}")
-    settle = settle_time(wave.scale, wave.columns["vbg"], final, SETTLE_FRACTION * abs(final), events["t_event"])
-    lines = [("vbg_settle_us", settle * 1e6 if working else math.nan)]
+    values = wave.columns["vbg"]
+    settle = settle_time(wave.scale, values, final, SETTLE_FRACTION * abs(final), event)
+    lines = [("vbg_settle_us", settle * 1e6 if working else math.nan),
+             ("vbg_peak_pct", rise_above(wave.scale, values, final, event) if working else math.nan)]
     if all(name in wave.columns for name in OUTPUTS):
         lines += iout_lines(wave.currents(window))
     return final, working, lines

@@ -529,11 +529,13 @@ def test_vbg_level_from_first_case_and_settling_of_each(tmp_path, first, second)
     vbg_case(tmp_path, "release", approach(20 * US, 10 * US, final=first), 20 * US)
     vbg_case(tmp_path, "ramp", approach(11 * US, 5 * US, final=second), 11 * US, t_ramp_end=12 * US)
     lines = measure.measure_vbg_startup(tmp_path, ["release", "ramp"])
-    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv", "vbg_settle_us", "vbg_settle_us"]
+    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv"] + ["vbg_settle_us", "vbg_peak_pct"] * 2
     assert values(lines, "vbg_v") == [pytest.approx(first, rel=1e-6)]
     assert values(lines, "vbg_mv") == [pytest.approx(first * 1e3, rel=1e-6)]
     assert values(lines, "vbg_settle_us") == [pytest.approx(10 * math.log(100), rel=0.01),
                                               pytest.approx(5 * math.log(100), rel=0.01)]
+    # a rising approach ends above its final window's mean by only a few ppm
+    assert values(lines, "vbg_peak_pct") == [pytest.approx(0.0, abs=1e-4)] * 2
 
 
 def test_vbg_settling_takes_last_exit_from_band(tmp_path):
@@ -562,7 +564,7 @@ def test_vbg_off_working_range_prints_nan(tmp_path, level):
     vbg_case(tmp_path, "case", approach(0.0, 5 * US, final=level), 0.0)
     result = run_cli("vbg_startup", "case", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["vbg_v = nan", "vbg_mv = nan", "vbg_settle_us = nan"]
+    assert result.stdout.splitlines() == ["vbg_v = nan", "vbg_mv = nan", "vbg_settle_us = nan", "vbg_peak_pct = nan"]
     assert "outside 0.9 to 1.5 V" in result.stderr
 
 
@@ -590,6 +592,110 @@ def test_vbg_startup_needs_vbg_column(tmp_path):
     result = run_cli("vbg_startup", "case", folder=tmp_path)
     assert result.returncode == 2
     assert "missing column vbg" in result.stderr
+
+
+# PWD pulses on the running macro
+
+PULSE_CASES = ["release", "pulse_100n", "pulse_300n", "pulse_1u", "pulse_10u"]
+PULSE_EVENTS = [20 * US, 200 * US, 360 * US, 520 * US, 680 * US]
+PULSE_STARTS = [199.8 * US, 359.6 * US, 518.9 * US, 670 * US]
+
+
+def triangle(t, apex, half_width=2 * US):
+    return max(0.0, 1 - abs(t - apex) / half_width)
+
+
+def pulse_sequence(finals, overshoots):
+    """VBG at 0 before each event, then a 3 us rise to its final value and a bump 5 us after the event."""
+    def signal(t):
+        for event, final, overshoot, start in zip(PULSE_EVENTS, finals, overshoots, PULSE_STARTS + [math.inf]):
+            if event <= t <= start:
+                rise = min(1.0, (t - event) / (3 * US))
+                return final * (rise + overshoot * triangle(t, event + 5 * US))
+        return 0.0
+    return signal
+
+
+def pulse_run(folder, finals, overshoots, end=840 * US):
+    vbg_table(folder / "release.txt", grid(end), pulse_sequence(finals, overshoots))
+    for case in PULSE_CASES[1:]:
+        shutil.copy(folder / "release.txt", folder / f"{case}.txt")
+    for case, event, start in zip(PULSE_CASES, PULSE_EVENTS, PULSE_STARTS):
+        write_pairs(folder / f"{case}.event", t_event=event, t_window_end=start)
+    write_pairs(folder / "pulse_10u.event", t_event=PULSE_EVENTS[-1])
+
+
+def bump_settling_us(overshoot):
+    """Last exit from the 1% band, on the falling side of the bump."""
+    return 5 + 2 * (1 - 0.01 / overshoot) if overshoot > 0.01 else 3 * 0.99
+
+
+@pytest.mark.parametrize("finals, overshoots", [
+    ([1.20, 1.25, 1.22, 1.18, 1.24], [0.05, 0.25, 0.0, 0.11, 0.015]),
+    ([1.24, 1.18, 1.22, 1.25, 1.20], [0.015, 0.11, 0.0, 0.25, 0.05]),
+])
+def test_pulse_peaks_and_settling_per_case(tmp_path, finals, overshoots):
+    pulse_run(tmp_path, finals, overshoots)
+    lines = measure.measure_vbg_startup(tmp_path, PULSE_CASES)
+    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv"] + ["vbg_settle_us", "vbg_peak_pct"] * 5
+    assert values(lines, "vbg_v") == [pytest.approx(finals[0], rel=1e-9)]
+    assert values(lines, "vbg_peak_pct") == [pytest.approx(overshoot * 100, rel=1e-6, abs=1e-9)
+                                             for overshoot in overshoots]
+    assert values(lines, "vbg_settle_us") == [pytest.approx(bump_settling_us(overshoot), rel=1e-3)
+                                              for overshoot in overshoots]
+
+
+def test_pulse_without_overshoot_gives_zero(tmp_path):
+    # the previous case's 25% bump lies before this event and must not count
+    pulse_run(tmp_path, [1.22] * 5, [0.05, 0.25, 0.0, 0.0, 0.0])
+    [peak] = values(measure.measure_vbg_startup(tmp_path, ["pulse_300n"]), "vbg_peak_pct")
+    assert peak == 0.0
+
+
+def test_pulse_undershoot_gives_zero(tmp_path):
+    pulse_run(tmp_path, [1.22] * 5, [0.05, -0.3, 0.0, 0.0, 0.0])
+    lines = measure.measure_vbg_startup(tmp_path, ["pulse_100n"])
+    assert values(lines, "vbg_peak_pct") == [0.0]
+    assert values(lines, "vbg_settle_us") == [pytest.approx(7.0 - 2 * 0.01 / 0.3, rel=1e-3)]
+
+
+@pytest.mark.parametrize("window_end, message", [
+    (349 * US, "window ends at 349 us, less than 150 us after t_event at 200 us"),
+    (190 * US, "t_event at 200 us lies outside the run"),
+    (900 * US, "t_window_end at 900 us lies outside the run"),
+])
+def test_pulse_window_must_cover_margin(tmp_path, window_end, message):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    write_pairs(tmp_path / "pulse_100n.event", t_event=200 * US, t_window_end=window_end)
+    result = run_cli("vbg_startup", *PULSE_CASES, folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_pulse_window_of_350_us_passes(tmp_path):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    write_pairs(tmp_path / "pulse_100n.event", t_event=200 * US, t_window_end=350 * US)
+    assert values(measure.measure_vbg_startup(tmp_path, ["pulse_100n"]), "vbg_peak_pct") == [pytest.approx(5.0)]
+
+
+@pytest.mark.parametrize("name", ["pulse_1u.txt", "pulse_1u.event"])
+def test_pulse_missing_file_fails(tmp_path, name):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    (tmp_path / name).unlink()
+    result = run_cli("vbg_startup", *PULSE_CASES, folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+
+
+def test_pulse_event_without_t_event_fails(tmp_path):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    write_pairs(tmp_path / "pulse_300n.event", t_window_end=518.9 * US)
+    result = run_cli("vbg_startup", *PULSE_CASES, folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "pulse_300n.event: missing t_event" in result.stderr
 
 
 # Temperature coefficient
