@@ -27,6 +27,7 @@ VBG_MAX = 1.5
 VBG_NOISE_FREQUENCIES = ((100e3, "vbg_noise_uv"), (1e3, "vbg_noise_1khz_uv"))
 TEMPERATURE_POINTS = 12
 TEMPERATURE_RANGE = (-40.0, 125.0)
+TEMPERATURE_WINDOW_END = 260e-6
 LOOP_PHASE_TOLERANCE = 30.0
 
 # A settling tail with a time constant of up to 50 us that still moves at 1 V/s (1 uV/us) has at
@@ -506,27 +507,23 @@ def measure_vbg_startup(folder, cases):
 
 
 def measure_vbg_temperature(folder, case):
-    wave = read_waveform(folder / f"{case}.txt", "temp", ("vbg", "slope"))
-    temperatures = wave.scale
-    if len(temperatures) != TEMPERATURE_POINTS:
-        raise MeasureError(f"{wave.path}: {len(temperatures)} temperatures, expected {TEMPERATURE_POINTS}")
+    """Box coefficient of VBG from one waveform per temperature, each read from 250 to 260 us."""
     low, high = TEMPERATURE_RANGE
-    if temperatures[0] > low or temperatures[-1] < high:
-        raise MeasureError(
-            f"{wave.path}: temperatures span {temperatures[0]:g} to {temperatures[-1]:g} C, "
-            f"not {low:g} to {high:g} C")
-    for temperature, slope in zip(temperatures, wave.columns["slope"]):
-        if abs(slope) > VBG_SLOPE_MAX:
-            raise MeasureError(
-                f"{wave.path}: VBG at {temperature:g} C still moves at {slope:.3g} mV/ms, "
-                f"more than {VBG_SLOPE_MAX:g} mV/ms")
+    step = (high - low) / (TEMPERATURE_POINTS - 1)
+    temperatures = [low + index * step for index in range(TEMPERATURE_POINTS)]
 
-    values = wave.columns["vbg"]
-    working = all([vbg_working(value, f"{temperature:g} C in {wave.path}")
-                   for temperature, value in zip(temperatures, values)])
+    values = []
+    working = True
+    for temperature in temperatures:
+        wave = read_waveform(folder / f"{case}_{temperature:g}.txt", "time", ("vbg",))
+        window = wave.window(TEMPERATURE_WINDOW_END, f"{temperature:g} C")
+        check_settled(wave, "vbg", window, f"{temperature:g} C")
+        values.append(wave.mean("vbg", window))
+        working = vbg_working(values[-1], f"the window of {wave.path}") and working
+
     spread = max(values) - min(values)
     mean = sum(values) / len(values)
-    coefficient = spread / mean / (temperatures[-1] - temperatures[0]) * 1e6
+    coefficient = spread / mean / (high - low) * 1e6
     return [("tc_ppm", coefficient if working else math.nan),
             ("vbg_spread_mv", spread * 1e3 if working else math.nan)]
 

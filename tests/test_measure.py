@@ -703,10 +703,14 @@ def test_pulse_event_without_t_event_fails(tmp_path):
 TEMPERATURES = [-40 + 15 * index for index in range(12)]
 
 
-def temperature_case(folder, vbg, temperatures=TEMPERATURES, slope=lambda temperature: 0.0):
-    write_table(folder / "case.txt", {"temp": temperatures,
-                                      "vbg": [vbg(temperature) for temperature in temperatures],
-                                      "slope": [slope(temperature) for temperature in temperatures]})
+def temperature_point(folder, temperature, level, times=None, slope=0.0):
+    times = grid(260 * US, 0.5 * US) if times is None else times
+    vbg_table(folder / f"case_{temperature}.txt", times, lambda t: level + slope * (t - 255 * US))
+
+
+def temperature_case(folder, vbg, slope=lambda temperature: 0.0):
+    for temperature in TEMPERATURES:
+        temperature_point(folder, temperature, vbg(temperature), slope=slope(temperature))
 
 
 @pytest.mark.parametrize("sense", [1, -1])
@@ -728,25 +732,52 @@ def test_box_coefficient_of_parabola(tmp_path):
     assert coefficient == pytest.approx(33.6, abs=0.1)
 
 
-@pytest.mark.parametrize("temperatures, message", [
-    (TEMPERATURES[:11], "11 temperatures, expected 12"),
-    (TEMPERATURES[:11] + [130], None),
-    ([-40 + 14 * index for index in range(12)], "span -40 to 114 C"),
-    ([-25 + 15 * index for index in range(12)], "span -25 to 140 C"),
-])
-def test_temperature_points_and_span(tmp_path, temperatures, message):
-    temperature_case(tmp_path, constant(VBG), temperatures=temperatures)
-    if message is None:
-        assert values(measure.measure_vbg_temperature(tmp_path, "case"), "tc_ppm") == [0.0]
-    else:
-        with pytest.raises(measure.MeasureError, match=message):
-            measure.measure_vbg_temperature(tmp_path, "case")
+def test_temperature_mean_of_250_to_260_us(tmp_path):
+    # the 20 C point sits at 1 V until 249.5 us and 5 mV above the others from 250 us on
+    temperature_case(tmp_path, constant(VBG))
+    vbg_table(tmp_path / "case_20.txt", grid(260 * US, 0.5 * US),
+              lambda t: 1.0 if t < 249.9 * US else VBG + 5e-3)
+    lines = measure.measure_vbg_temperature(tmp_path, "case")
+    assert values(lines, "vbg_spread_mv") == [pytest.approx(5.0, rel=1e-6)]
+
+
+def test_temperature_missing_point_fails(tmp_path):
+    temperature_case(tmp_path, constant(VBG))
+    (tmp_path / "case_65.txt").unlink()
+    result = run_cli("vbg_temperature", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case_65.txt: cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("times", [grid(255 * US, 0.5 * US), grid(259.5 * US, 0.5 * US)])
+def test_temperature_point_ending_early_fails(tmp_path, times):
+    temperature_case(tmp_path, constant(VBG))
+    temperature_point(tmp_path, -25, VBG, times=times)
+    result = run_cli("vbg_temperature", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case_-25.txt: -25 C window 250 to 260 us lies outside the run" in result.stderr
+
+
+def test_temperature_point_starting_late_fails(tmp_path):
+    temperature_case(tmp_path, constant(VBG))
+    temperature_point(tmp_path, 125, VBG, times=[252 * US + index * 0.5 * US for index in range(40)])
+    with pytest.raises(measure.MeasureError, match="case_125.txt: 125 C window 250 to 260 us lies outside"):
+        measure.measure_vbg_temperature(tmp_path, "case")
+
+
+def test_temperature_window_ends_at_260_us_in_a_longer_run(tmp_path):
+    # a run that goes on past 260 us is read over 250 to 260 us, not over its own last 10 us
+    temperature_case(tmp_path, constant(VBG))
+    vbg_table(tmp_path / "case_80.txt", grid(300 * US, 0.5 * US), lambda t: VBG if t <= 260 * US else 1.0)
+    assert values(measure.measure_vbg_temperature(tmp_path, "case"), "tc_ppm") == [pytest.approx(0.0, abs=1e-9)]
 
 
 @pytest.mark.parametrize("slope", [1.5, -1.5])
 def test_temperature_point_still_moving_fails(tmp_path, slope):
     temperature_case(tmp_path, constant(VBG), slope=lambda temperature: slope if temperature == 65 else 0.5)
-    with pytest.raises(measure.MeasureError, match="at 65 C still moves"):
+    with pytest.raises(measure.MeasureError, match="case_65.txt: vbg still moves .* over the 65 C window"):
         measure.measure_vbg_temperature(tmp_path, "case")
 
 
@@ -755,16 +786,22 @@ def test_temperature_dead_point_prints_nan(tmp_path):
     result = run_cli("vbg_temperature", "case", folder=tmp_path)
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["tc_ppm = nan", "vbg_spread_mv = nan"]
-    assert "-40 C" in result.stderr
+    assert "case_-40.txt" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["temperature_unsorted.txt", "temperature_no_slope.txt"])
-def test_garbled_temperature_table_fails(tmp_path, name):
-    shutil.copy(CASES / name, tmp_path / "case.txt")
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("1.2200000000e+00", "1.22OO000000e+00", 1),
+    lambda text: text.replace(" vbg", " slope", 1),
+    lambda text: text.rsplit("\n", 3)[0] + "\n 2.6e-04\n",
+])
+def test_garbled_temperature_point_fails(tmp_path, garble):
+    temperature_case(tmp_path, constant(VBG))
+    path = tmp_path / "case_110.txt"
+    path.write_text(garble(path.read_text()))
     result = run_cli("vbg_temperature", "case", folder=tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
-    assert "case.txt" in result.stderr
+    assert "case_110.txt" in result.stderr
 
 
 def test_temperature_takes_one_case(tmp_path):

@@ -14,20 +14,19 @@ cl vbg 0 10p
 .include benches/outputs_held.spice
 
 * Each point is a transient from a settled power-down, never an operating point of the running
-* circuit, which can land on the bandgap's zero state. VBG is the mean of the last 10 us, and
-* its slope the change between the two halves of that window over 5 us.
+* circuit, which can land on the bandgap's zero state. Every point writes its own waveform, and
+* its plot is destroyed before the next point, so that a failed transient leaves no file rather
+* than the previous point's waveform under a new name.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vbg
-echo "temp vbg slope" > temperature.txt
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
   tran 100n 260u 0 500n
-  meas tran vbg_mean avg v(vbg) from=250u to=260u
-  meas tran vbg_early avg v(vbg) from=250u to=255u
-  meas tran vbg_late avg v(vbg) from=255u to=260u
-  let slope = (vbg_late - vbg_early)/5u
-  echo "$t $&vbg_mean $&slope" >> temperature.txt
+  wrdata temperature_{$t}.txt vbg
+  destroy all
 end
 .endc
 .end
