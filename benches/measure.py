@@ -27,6 +27,7 @@ VBG_MAX = 1.5
 VBG_NOISE_FREQUENCIES = ((100e3, "vbg_noise_uv"), (1e3, "vbg_noise_1khz_uv"))
 TEMPERATURE_POINTS = 12
 TEMPERATURE_RANGE = (-40.0, 125.0)
+TEMPERATURE_WINDOW_END = 260e-6
 LOOP_PHASE_TOLERANCE = 30.0
 VBG_PSR_BAND = (10.0, 1e6)
 VBG_PSR_FREQUENCIES = ((1e3, "vbg_psr_1khz"), (10e3, "vbg_psr_10khz"), (100e3, "vbg_psr_100khz"),
@@ -90,6 +91,13 @@ class Waveform:
 
     def final_window(self):
         return self.window(self.end, "final")
+
+    def until(self, end):
+        """The waveform cut at end, with its value there interpolated."""
+        last = bisect.bisect_left(self.scale, end)
+        columns = {name: values[:last] + [interpolate(self.scale, values, end)]
+                   for name, values in self.columns.items()}
+        return Waveform(self.path, self.scale[:last] + [end], columns)
 
     def mean(self, name, window):
         return window_mean(self.scale, self.columns[name], *window)
@@ -196,6 +204,13 @@ def settling_instant(xs, ys, target, tolerance):
     return x0 + (edge - y0) * (x1 - x0) / (y1 - y0)
 
 
+def rise_above(xs, ys, final, event):
+    """Highest excursion of ys above final from the event on, in % of final, 0 when none."""
+    first = bisect.bisect_right(xs, event)
+    peak = max([interpolate(xs, ys, event)] + ys[first:])
+    return max(0.0, peak - final) / final * 100
+
+
 def reverse_peak(xs, columns, event):
     """Largest current against the outputs' own direction from the event on, 0 when none."""
     first = bisect.bisect_left(xs, event)
@@ -261,13 +276,13 @@ def run_reaches(wave, instant, label):
             f"{wave.scale[0] * 1e6:g} to {wave.end * 1e6:g} us")
 
 
-def check_startup_run(wave, events):
+def check_startup_run(wave, events, span="run"):
     """The event lies in the run, which goes on for the start-up margin after it and after the ramp."""
     run_reaches(wave, events["t_event"], "t_event")
     for key in ("t_event", "t_ramp_end"):
         if key in events and wave.end < events[key] + STARTUP_MARGIN:
             raise MeasureError(
-                f"{wave.path}: run ends at {wave.end * 1e6:g} us, less than "
+                f"{wave.path}: {span} ends at {wave.end * 1e6:g} us, less than "
                 f"{STARTUP_MARGIN * 1e6:g} us after {key} at {events[key] * 1e6:g} us")
 
 
@@ -462,16 +477,26 @@ def measure_supply_rejection(folder, case):
 # Bandgap output of sitter_bias_vbg
 
 def measure_vbg_case(folder, case):
-    """Final VBG of one start-up case, and its settling time from the event."""
+    """Final VBG of one start-up case, its settling time from the event and its peak above the final value."""
     wave = read_waveform(folder / f"{case}.txt", "time", ("vbg",))
     events = read_pairs(folder / f"{case}.event", ("t_event",))
-    check_startup_run(wave, events)
+    event = events["t_event"]
+
+    # Cases that share one run end their window where the next pulse starts
+    span = "run"
+    if "t_window_end" in events:
+        run_reaches(wave, events["t_window_end"], "t_window_end")
+        wave = wave.until(events["t_window_end"])
+        span = "window"
+    check_startup_run(wave, events, span)
 
     window = wave.final_window()
     final = wave.mean("vbg", window)
     working = vbg_working(final, f"the final window of {wave.path}")
-    settle = settle_time(wave.scale, wave.columns["vbg"], final, SETTLE_FRACTION * abs(final), events["t_event"])
-    lines = [("vbg_settle_us", settle * 1e6 if working else math.nan)]
+    values = wave.columns["vbg"]
+    settle = settle_time(wave.scale, values, final, SETTLE_FRACTION * abs(final), event)
+    lines = [("vbg_settle_us", settle * 1e6 if working else math.nan),
+             ("vbg_peak_pct", rise_above(wave.scale, values, final, event) if working else math.nan)]
     if all(name in wave.columns for name in OUTPUTS):
         lines += iout_lines(wave.currents(window))
     return final, working, lines
@@ -486,27 +511,23 @@ def measure_vbg_startup(folder, cases):
 
 
 def measure_vbg_temperature(folder, case):
-    wave = read_waveform(folder / f"{case}.txt", "temp", ("vbg", "slope"))
-    temperatures = wave.scale
-    if len(temperatures) != TEMPERATURE_POINTS:
-        raise MeasureError(f"{wave.path}: {len(temperatures)} temperatures, expected {TEMPERATURE_POINTS}")
+    """Box coefficient of VBG from one waveform per temperature, each read from 250 to 260 us."""
     low, high = TEMPERATURE_RANGE
-    if temperatures[0] > low or temperatures[-1] < high:
-        raise MeasureError(
-            f"{wave.path}: temperatures span {temperatures[0]:g} to {temperatures[-1]:g} C, "
-            f"not {low:g} to {high:g} C")
-    for temperature, slope in zip(temperatures, wave.columns["slope"]):
-        if abs(slope) > VBG_SLOPE_MAX:
-            raise MeasureError(
-                f"{wave.path}: VBG at {temperature:g} C still moves at {slope:.3g} mV/ms, "
-                f"more than {VBG_SLOPE_MAX:g} mV/ms")
+    step = (high - low) / (TEMPERATURE_POINTS - 1)
+    temperatures = [low + index * step for index in range(TEMPERATURE_POINTS)]
 
-    values = wave.columns["vbg"]
-    working = all([vbg_working(value, f"{temperature:g} C in {wave.path}")
-                   for temperature, value in zip(temperatures, values)])
+    values = []
+    working = True
+    for temperature in temperatures:
+        wave = read_waveform(folder / f"{case}_{temperature:g}.txt", "time", ("vbg",))
+        window = wave.window(TEMPERATURE_WINDOW_END, f"{temperature:g} C")
+        check_settled(wave, "vbg", window, f"{temperature:g} C")
+        values.append(wave.mean("vbg", window))
+        working = vbg_working(values[-1], f"the window of {wave.path}") and working
+
     spread = max(values) - min(values)
     mean = sum(values) / len(values)
-    coefficient = spread / mean / (temperatures[-1] - temperatures[0]) * 1e6
+    coefficient = spread / mean / (high - low) * 1e6
     return [("tc_ppm", coefficient if working else math.nan),
             ("vbg_spread_mv", spread * 1e3 if working else math.nan)]
 

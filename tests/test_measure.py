@@ -530,11 +530,13 @@ def test_vbg_level_from_first_case_and_settling_of_each(tmp_path, first, second)
     vbg_case(tmp_path, "release", approach(20 * US, 10 * US, final=first), 20 * US)
     vbg_case(tmp_path, "ramp", approach(11 * US, 5 * US, final=second), 11 * US, t_ramp_end=12 * US)
     lines = measure.measure_vbg_startup(tmp_path, ["release", "ramp"])
-    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv", "vbg_settle_us", "vbg_settle_us"]
+    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv"] + ["vbg_settle_us", "vbg_peak_pct"] * 2
     assert values(lines, "vbg_v") == [pytest.approx(first, rel=1e-6)]
     assert values(lines, "vbg_mv") == [pytest.approx(first * 1e3, rel=1e-6)]
     assert values(lines, "vbg_settle_us") == [pytest.approx(10 * math.log(100), rel=0.01),
                                               pytest.approx(5 * math.log(100), rel=0.01)]
+    # a rising approach ends above its final window's mean by only a few ppm
+    assert values(lines, "vbg_peak_pct") == [pytest.approx(0.0, abs=1e-4)] * 2
 
 
 def test_vbg_settling_takes_last_exit_from_band(tmp_path):
@@ -563,7 +565,7 @@ def test_vbg_off_working_range_prints_nan(tmp_path, level):
     vbg_case(tmp_path, "case", approach(0.0, 5 * US, final=level), 0.0)
     result = run_cli("vbg_startup", "case", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["vbg_v = nan", "vbg_mv = nan", "vbg_settle_us = nan"]
+    assert result.stdout.splitlines() == ["vbg_v = nan", "vbg_mv = nan", "vbg_settle_us = nan", "vbg_peak_pct = nan"]
     assert "outside 0.9 to 1.5 V" in result.stderr
 
 
@@ -593,15 +595,123 @@ def test_vbg_startup_needs_vbg_column(tmp_path):
     assert "missing column vbg" in result.stderr
 
 
+# PWD pulses on the running macro
+
+PULSE_CASES = ["release", "pulse_100n", "pulse_300n", "pulse_1u", "pulse_10u"]
+PULSE_EVENTS = [20 * US, 200 * US, 360 * US, 520 * US, 680 * US]
+PULSE_STARTS = [199.8 * US, 359.6 * US, 518.9 * US, 670 * US]
+
+
+def triangle(t, apex, half_width=2 * US):
+    return max(0.0, 1 - abs(t - apex) / half_width)
+
+
+def pulse_sequence(finals, overshoots):
+    """VBG at 0 before each event, then a 3 us rise to its final value and a bump 5 us after the event."""
+    def signal(t):
+        for event, final, overshoot, start in zip(PULSE_EVENTS, finals, overshoots, PULSE_STARTS + [math.inf]):
+            if event <= t <= start:
+                rise = min(1.0, (t - event) / (3 * US))
+                return final * (rise + overshoot * triangle(t, event + 5 * US))
+        return 0.0
+    return signal
+
+
+def pulse_run(folder, finals, overshoots, end=840 * US):
+    vbg_table(folder / "release.txt", grid(end), pulse_sequence(finals, overshoots))
+    for case in PULSE_CASES[1:]:
+        shutil.copy(folder / "release.txt", folder / f"{case}.txt")
+    for case, event, start in zip(PULSE_CASES, PULSE_EVENTS, PULSE_STARTS):
+        write_pairs(folder / f"{case}.event", t_event=event, t_window_end=start)
+    write_pairs(folder / "pulse_10u.event", t_event=PULSE_EVENTS[-1])
+
+
+def bump_settling_us(overshoot):
+    """Last exit from the 1% band, on the falling side of the bump."""
+    return 5 + 2 * (1 - 0.01 / overshoot) if overshoot > 0.01 else 3 * 0.99
+
+
+@pytest.mark.parametrize("finals, overshoots", [
+    ([1.20, 1.25, 1.22, 1.18, 1.24], [0.05, 0.25, 0.0, 0.11, 0.015]),
+    ([1.24, 1.18, 1.22, 1.25, 1.20], [0.015, 0.11, 0.0, 0.25, 0.05]),
+])
+def test_pulse_peaks_and_settling_per_case(tmp_path, finals, overshoots):
+    pulse_run(tmp_path, finals, overshoots)
+    lines = measure.measure_vbg_startup(tmp_path, PULSE_CASES)
+    assert [name for name, _ in lines] == ["vbg_v", "vbg_mv"] + ["vbg_settle_us", "vbg_peak_pct"] * 5
+    assert values(lines, "vbg_v") == [pytest.approx(finals[0], rel=1e-9)]
+    assert values(lines, "vbg_peak_pct") == [pytest.approx(overshoot * 100, rel=1e-6, abs=1e-9)
+                                             for overshoot in overshoots]
+    assert values(lines, "vbg_settle_us") == [pytest.approx(bump_settling_us(overshoot), rel=1e-3)
+                                              for overshoot in overshoots]
+
+
+def test_pulse_without_overshoot_gives_zero(tmp_path):
+    # the previous case's 25% bump lies before this event and must not count
+    pulse_run(tmp_path, [1.22] * 5, [0.05, 0.25, 0.0, 0.0, 0.0])
+    [peak] = values(measure.measure_vbg_startup(tmp_path, ["pulse_300n"]), "vbg_peak_pct")
+    assert peak == 0.0
+
+
+def test_pulse_undershoot_gives_zero(tmp_path):
+    pulse_run(tmp_path, [1.22] * 5, [0.05, -0.3, 0.0, 0.0, 0.0])
+    lines = measure.measure_vbg_startup(tmp_path, ["pulse_100n"])
+    assert values(lines, "vbg_peak_pct") == [0.0]
+    assert values(lines, "vbg_settle_us") == [pytest.approx(7.0 - 2 * 0.01 / 0.3, rel=1e-3)]
+
+
+@pytest.mark.parametrize("window_end, message", [
+    (349 * US, "window ends at 349 us, less than 150 us after t_event at 200 us"),
+    (190 * US, "t_event at 200 us lies outside the run"),
+    (900 * US, "t_window_end at 900 us lies outside the run"),
+])
+def test_pulse_window_must_cover_margin(tmp_path, window_end, message):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    write_pairs(tmp_path / "pulse_100n.event", t_event=200 * US, t_window_end=window_end)
+    result = run_cli("vbg_startup", *PULSE_CASES, folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_pulse_window_of_350_us_passes(tmp_path):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    write_pairs(tmp_path / "pulse_100n.event", t_event=200 * US, t_window_end=350 * US)
+    assert values(measure.measure_vbg_startup(tmp_path, ["pulse_100n"]), "vbg_peak_pct") == [pytest.approx(5.0)]
+
+
+@pytest.mark.parametrize("name", ["pulse_1u.txt", "pulse_1u.event"])
+def test_pulse_missing_file_fails(tmp_path, name):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    (tmp_path / name).unlink()
+    result = run_cli("vbg_startup", *PULSE_CASES, folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+
+
+def test_pulse_event_without_t_event_fails(tmp_path):
+    pulse_run(tmp_path, [1.22] * 5, [0.05] * 5)
+    write_pairs(tmp_path / "pulse_300n.event", t_window_end=518.9 * US)
+    result = run_cli("vbg_startup", *PULSE_CASES, folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "pulse_300n.event: missing t_event" in result.stderr
+
+
 # Temperature coefficient
 
 TEMPERATURES = [-40 + 15 * index for index in range(12)]
 
 
-def temperature_case(folder, vbg, temperatures=TEMPERATURES, slope=lambda temperature: 0.0):
-    write_table(folder / "case.txt", {"temp": temperatures,
-                                      "vbg": [vbg(temperature) for temperature in temperatures],
-                                      "slope": [slope(temperature) for temperature in temperatures]})
+def temperature_point(folder, temperature, level, times=None, slope=0.0):
+    times = grid(260 * US, 0.5 * US) if times is None else times
+    vbg_table(folder / f"case_{temperature}.txt", times, lambda t: level + slope * (t - 255 * US))
+
+
+def temperature_case(folder, vbg, slope=lambda temperature: 0.0):
+    for temperature in TEMPERATURES:
+        temperature_point(folder, temperature, vbg(temperature), slope=slope(temperature))
 
 
 @pytest.mark.parametrize("sense", [1, -1])
@@ -623,25 +733,52 @@ def test_box_coefficient_of_parabola(tmp_path):
     assert coefficient == pytest.approx(33.6, abs=0.1)
 
 
-@pytest.mark.parametrize("temperatures, message", [
-    (TEMPERATURES[:11], "11 temperatures, expected 12"),
-    (TEMPERATURES[:11] + [130], None),
-    ([-40 + 14 * index for index in range(12)], "span -40 to 114 C"),
-    ([-25 + 15 * index for index in range(12)], "span -25 to 140 C"),
-])
-def test_temperature_points_and_span(tmp_path, temperatures, message):
-    temperature_case(tmp_path, constant(VBG), temperatures=temperatures)
-    if message is None:
-        assert values(measure.measure_vbg_temperature(tmp_path, "case"), "tc_ppm") == [0.0]
-    else:
-        with pytest.raises(measure.MeasureError, match=message):
-            measure.measure_vbg_temperature(tmp_path, "case")
+def test_temperature_mean_of_250_to_260_us(tmp_path):
+    # the 20 C point sits at 1 V until 249.5 us and 5 mV above the others from 250 us on
+    temperature_case(tmp_path, constant(VBG))
+    vbg_table(tmp_path / "case_20.txt", grid(260 * US, 0.5 * US),
+              lambda t: 1.0 if t < 249.9 * US else VBG + 5e-3)
+    lines = measure.measure_vbg_temperature(tmp_path, "case")
+    assert values(lines, "vbg_spread_mv") == [pytest.approx(5.0, rel=1e-6)]
+
+
+def test_temperature_missing_point_fails(tmp_path):
+    temperature_case(tmp_path, constant(VBG))
+    (tmp_path / "case_65.txt").unlink()
+    result = run_cli("vbg_temperature", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case_65.txt: cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("times", [grid(255 * US, 0.5 * US), grid(259.5 * US, 0.5 * US)])
+def test_temperature_point_ending_early_fails(tmp_path, times):
+    temperature_case(tmp_path, constant(VBG))
+    temperature_point(tmp_path, -25, VBG, times=times)
+    result = run_cli("vbg_temperature", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case_-25.txt: -25 C window 250 to 260 us lies outside the run" in result.stderr
+
+
+def test_temperature_point_starting_late_fails(tmp_path):
+    temperature_case(tmp_path, constant(VBG))
+    temperature_point(tmp_path, 125, VBG, times=[252 * US + index * 0.5 * US for index in range(40)])
+    with pytest.raises(measure.MeasureError, match="case_125.txt: 125 C window 250 to 260 us lies outside"):
+        measure.measure_vbg_temperature(tmp_path, "case")
+
+
+def test_temperature_window_ends_at_260_us_in_a_longer_run(tmp_path):
+    # a run that goes on past 260 us is read over 250 to 260 us, not over its own last 10 us
+    temperature_case(tmp_path, constant(VBG))
+    vbg_table(tmp_path / "case_80.txt", grid(300 * US, 0.5 * US), lambda t: VBG if t <= 260 * US else 1.0)
+    assert values(measure.measure_vbg_temperature(tmp_path, "case"), "tc_ppm") == [pytest.approx(0.0, abs=1e-9)]
 
 
 @pytest.mark.parametrize("slope", [1.5, -1.5])
 def test_temperature_point_still_moving_fails(tmp_path, slope):
     temperature_case(tmp_path, constant(VBG), slope=lambda temperature: slope if temperature == 65 else 0.5)
-    with pytest.raises(measure.MeasureError, match="at 65 C still moves"):
+    with pytest.raises(measure.MeasureError, match="case_65.txt: vbg still moves .* over the 65 C window"):
         measure.measure_vbg_temperature(tmp_path, "case")
 
 
@@ -650,16 +787,22 @@ def test_temperature_dead_point_prints_nan(tmp_path):
     result = run_cli("vbg_temperature", "case", folder=tmp_path)
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["tc_ppm = nan", "vbg_spread_mv = nan"]
-    assert "-40 C" in result.stderr
+    assert "case_-40.txt" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["temperature_unsorted.txt", "temperature_no_slope.txt"])
-def test_garbled_temperature_table_fails(tmp_path, name):
-    shutil.copy(CASES / name, tmp_path / "case.txt")
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("1.2200000000e+00", "1.22OO000000e+00", 1),
+    lambda text: text.replace(" vbg", " slope", 1),
+    lambda text: text.rsplit("\n", 3)[0] + "\n 2.6e-04\n",
+])
+def test_garbled_temperature_point_fails(tmp_path, garble):
+    temperature_case(tmp_path, constant(VBG))
+    path = tmp_path / "case_110.txt"
+    path.write_text(garble(path.read_text()))
     result = run_cli("vbg_temperature", "case", folder=tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
-    assert "case.txt" in result.stderr
+    assert "case_110.txt" in result.stderr
 
 
 def test_temperature_takes_one_case(tmp_path):
