@@ -25,6 +25,11 @@ UNIT_CURRENT = 1e-6
 VBG_MIN = 0.9
 VBG_MAX = 1.5
 VBG_NOISE_FREQUENCIES = ((100e3, "vbg_noise_uv"), (1e3, "vbg_noise_1khz_uv"))
+VBG_NOISE_BAND = (10.0, 100e3)
+BAND_EDGE_TOLERANCE = 1e-6
+NOISE_TOTAL = "onoise_total"
+CONTRIBUTOR_TOLERANCE = 0.03
+CONTRIBUTORS = 3
 TEMPERATURE_POINTS = 12
 TEMPERATURE_RANGE = (-40.0, 125.0)
 LOOP_PHASE_TOLERANCE = 30.0
@@ -230,6 +235,40 @@ def loglog_at(path, xs, ys, x):
         raise MeasureError(f"{path}: non-positive value near {x:g} Hz, no log-log interpolation")
     slope = math.log(y1 / y0) / math.log(x1 / x0)
     return y0 * (x / x0) ** slope
+
+
+def power_law_area(x0, s0, slope, start, stop):
+    """Integral of s0 (x / x0) ** slope from start to stop.
+
+    expm1 keeps slopes near -1 accurate, and a slope of exactly -1 gives the logarithm.
+    """
+    level = s0 * (start / x0) ** slope
+    span = math.log(stop / start)
+    exponent = slope + 1
+    if exponent == 0:
+        return level * start * span
+    return level * start * math.expm1(exponent * span) / exponent
+
+
+def band_rms(path, xs, ys, start, stop):
+    """RMS over start to stop of a density in units per root hertz, its square a power law between points."""
+    if xs[0] > start * (1 + BAND_EDGE_TOLERANCE) or xs[-1] < stop * (1 - BAND_EDGE_TOLERANCE):
+        raise MeasureError(
+            f"{path}: the sweep spans {xs[0]:g} to {xs[-1]:g} Hz and does not cover {start:g} to {stop:g} Hz")
+    if xs[0] <= 0:
+        raise MeasureError(f"{path}: non-positive frequency {xs[0]:g} Hz")
+    for x, y in zip(xs, ys):
+        if y <= 0:
+            raise MeasureError(f"{path}: non-positive density {y:g} at {x:g} Hz")
+
+    start, stop = max(start, xs[0]), min(stop, xs[-1])
+    power = 0.0
+    for x0, x1, y0, y1 in zip(xs, xs[1:], ys, ys[1:]):
+        low, high = max(x0, start), min(x1, stop)
+        if low < high:
+            slope = 2 * math.log(y1 / y0) / math.log(x1 / x0)
+            power += power_law_area(x0, y0 * y0, slope, low, high)
+    return math.sqrt(power)
 
 
 # Shared checks and lines
@@ -529,15 +568,63 @@ def measure_vbg_line(folder, case):
             ("vbg_low_v", low), ("vbg_high_v", high)]
 
 
+def read_contributors(path):
+    """Each device's integrated output noise from ngspice's integrated noise plot, printed whole.
+
+    A device's generators follow it as DEVICE.GENERATOR (BSIM4) or DEVICE_GENERATOR (resistors,
+    BJTs), so a name whose stem is another name is a generator and is left out.
+    """
+    names = {}
+    for name, value in read_pairs(path, ()).items():
+        if name.startswith(NOISE_TOTAL) and name != NOISE_TOTAL and name[len(NOISE_TOTAL)] in "._":
+            if value < 0:
+                raise MeasureError(f"{path}: {name} is negative, {value:g}")
+            names[name[len(NOISE_TOTAL) + 1:]] = value
+
+    devices = {}
+    for name, value in names.items():
+        match = re.fullmatch(r"(.+)[._][^._]+", name)
+        if not (match and match.group(1) in names):
+            devices[name] = value
+    if not devices:
+        raise MeasureError(f"{path}: no {NOISE_TOTAL} of any device")
+    return devices
+
+
+def check_contributors(path, devices, total):
+    summed = math.sqrt(sum(value * value for value in devices.values()))
+    if abs(summed - total) > CONTRIBUTOR_TOLERANCE * total:
+        raise MeasureError(
+            f"{path}: the devices add up to {summed * 1e6:.4g} uVrms, not the band's {total * 1e6:.4g} uVrms "
+            f"within {CONTRIBUTOR_TOLERANCE * 100:g}%")
+
+
+def largest_contributors(devices, count=CONTRIBUTORS):
+    return sorted(devices.items(), key=lambda item: item[1], reverse=True)[:count]
+
+
 def measure_vbg_noise(folder, case):
     path = folder / f"{case}.op"
     level = read_pairs(path, ("vbg_op",))["vbg_op"]
     wave = read_waveform(folder / f"{case}.txt", "frequency", ("onoise_spectrum",))
-    densities = [(name, loglog_at(wave.path, wave.scale, wave.columns["onoise_spectrum"], frequency))
+    spectrum = wave.columns["onoise_spectrum"]
+    densities = [(name, loglog_at(wave.path, wave.scale, spectrum, frequency))
                  for frequency, name in VBG_NOISE_FREQUENCIES]
+    band = band_rms(wave.path, wave.scale, spectrum, *VBG_NOISE_BAND)
+
+    # the second analysis covers exactly the band, so its devices must add up to the sweep's figure
+    devices_path = folder / f"{case}.devices"
+    devices = read_contributors(devices_path)
+    check_contributors(devices_path, devices, band)
 
     working = vbg_working(level, f"the operating point in {path}")
     lines = [(name, density * 1e6 if working else math.nan) for name, density in densities]
+    lines.append(("vbg_noise_uvrms", band * 1e6 if working else math.nan))
+    if working:
+        low, high = VBG_NOISE_BAND
+        largest = ", ".join(f"{name} {value * 1e6:.4g} uVrms ({(value / band) ** 2 * 100:.3g}%)"
+                            for name, value in largest_contributors(devices))
+        note(f"largest contributors from {low:g} Hz to {high / 1e3:g} kHz: {largest}")
     return lines + [("vbg_op_v", level)]
 
 

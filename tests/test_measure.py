@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -713,27 +714,231 @@ def test_vbg_line_dead_level_prints_nan(tmp_path):
 
 # Noise
 
-def vbg_noise_case(folder, white, level=VBG, stop=10e6):
-    frequencies = [10 ** (1.03 + index / 20) for index in range(160) if 10 ** (1.03 + index / 20) <= stop]
+BAND_LOW, BAND_HIGH = measure.VBG_NOISE_BAND
+INPUT_PAIR = "m.xdut.xpath.xbg.xpa1.msky130_fd_pr__pfet_01v8_lvt"
+PNP = "q.xdut.xpath.xbg.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+RESISTOR = "r.xdut.xpath.xbg.xr2_1.rbody"
+MIRROR = "m.xdut.xpath.xbg.xna4.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def sweep(start=10.0, stop=1e6, per_decade=20):
+    count = round(per_decade * math.log10(stop / start))
+    return [start * 10 ** (index / per_decade) for index in range(count + 1)]
+
+
+def write_devices(path, devices, total=None):
+    """Integrated noise as ngspice prints it: MOSFET generators after a dot, the others after an underscore."""
+    lines = [f"inoise_total = {1e-2:.10e}"]
+    if total is not None:
+        lines.append(f"onoise_total = {total:.10e}")
+    for name, value in devices.items():
+        separator = "." if name.startswith("m.") else "_"
+        lines.append(f"onoise_total{separator}{name} = {value:.10e}")
+        lines.append(f"onoise_total{separator}{name}{separator}1overf = {0.8 * value:.10e}")
+        lines.append(f"onoise_total{separator}{name}{separator}thermal = {0.6 * value:.10e}")
+        lines.append(f"inoise_total{separator}{name} = {10 * value:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def flicker_and_white_band(white, corner=10e3):
+    """White and flicker parts of flicker_and_white's RMS over the band."""
+    return (white * math.sqrt(BAND_HIGH - BAND_LOW),
+            white * math.sqrt(corner * math.log(BAND_HIGH / BAND_LOW)))
+
+
+def vbg_noise_case(folder, white, level=VBG, start=10.0, stop=1e6, devices=None):
+    frequencies = sweep(start, stop)
     density = flicker_and_white(white)
     write_table(folder / "case.txt", {"frequency": frequencies, "onoise_spectrum": [density(f) for f in frequencies]})
     write_pairs(folder / "case.op", vbg_op=level)
+    if devices is None:
+        thermal, flicker = flicker_and_white_band(white)
+        devices = {RESISTOR: thermal, INPUT_PAIR: flicker}
+    write_devices(folder / "case.devices", devices, total=math.hypot(*flicker_and_white_band(white)))
 
 
 def test_vbg_noise_at_100khz_and_1khz(tmp_path):
     vbg_noise_case(tmp_path, 0.2e-6)
     lines = measure.measure_vbg_noise(tmp_path, "case")
-    assert [name for name, _ in lines] == ["vbg_noise_uv", "vbg_noise_1khz_uv", "vbg_op_v"]
+    assert [name for name, _ in lines] == ["vbg_noise_uv", "vbg_noise_1khz_uv", "vbg_noise_uvrms", "vbg_op_v"]
     assert values(lines, "vbg_noise_uv") == [pytest.approx(0.2 * math.sqrt(1.1), rel=0.005)]
     assert values(lines, "vbg_noise_1khz_uv") == [pytest.approx(0.2 * math.sqrt(11), rel=0.005)]
+
+
+def test_vbg_noise_over_band(tmp_path):
+    # 0.2 uV/rtHz white with a 10 kHz flicker corner: about 87.7 uVrms from 10 Hz to 100 kHz
+    vbg_noise_case(tmp_path, 0.2e-6)
+    [band] = values(measure.measure_vbg_noise(tmp_path, "case"), "vbg_noise_uvrms")
+    assert band == pytest.approx(math.hypot(*flicker_and_white_band(0.2)), rel=0.002)
+
+
+@pytest.mark.parametrize("start, stop, per_decade", [(10.0, 1e6, 20), (3.0, 3e5, 7)])
+def test_band_of_flat_density(start, stop, per_decade):
+    frequencies = sweep(start, stop, per_decade)
+    band = measure.band_rms("case", frequencies, [50e-9] * len(frequencies), BAND_LOW, BAND_HIGH)
+    assert band == pytest.approx(50e-9 * math.sqrt(BAND_HIGH - BAND_LOW), rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, per_decade", [(10.0, 1e6, 20), (3.0, 3e5, 7)])
+def test_band_of_flicker_density(start, stop, per_decade):
+    # The trapezoid on a linear axis reads 0.1% high at 20 points a decade and 2% high at 7
+    frequencies = sweep(start, stop, per_decade)
+    band = measure.band_rms("case", frequencies, [math.sqrt(1e-9 / f) for f in frequencies], BAND_LOW, BAND_HIGH)
+    assert band == pytest.approx(math.sqrt(1e-9 * math.log(BAND_HIGH / BAND_LOW)), rel=1e-9)
+
+
+def test_band_of_single_pole_density():
+    # 1 uV/rtHz behind a pole at 14.5 kHz: d^2 fp (atan(f2/fp) - atan(f1/fp)), about 355 uVrms
+    pole = 14.5e3
+    frequencies = sweep()
+    densities = [1e-6 / math.sqrt(1 + (f / pole) ** 2) for f in frequencies]
+    expected = 1e-6 * math.sqrt(pole * (math.atan(BAND_HIGH / pole) - math.atan(BAND_LOW / pole)))
+    assert measure.band_rms("case", frequencies, densities, BAND_LOW, BAND_HIGH) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [-1.0, -1.0 + 1e-13, -1.0 - 1e-13])
+def test_power_law_area_at_slope_of_minus_one(slope):
+    assert measure.power_law_area(10.0, 2.0, slope, 20.0, 2e3) == pytest.approx(
+        2.0 * 10.0 * math.log(100), rel=1e-9)
+
+
+def test_power_law_area_of_rising_law():
+    # 3 (x / 10)^2 from 20 to 40 Hz: (40^3 - 20^3) / 100
+    assert measure.power_law_area(10.0, 3.0, 2.0, 20.0, 40.0) == pytest.approx(560.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [(20.0, 1e6), (10.0, 50e3), (11.0, 1e5)])
+def test_band_sweep_missing_an_edge_fails(start, stop):
+    frequencies = sweep(start, stop)
+    with pytest.raises(measure.MeasureError, match="does not cover 10 to 100000 Hz"):
+        measure.band_rms("case", frequencies, [50e-9] * len(frequencies), BAND_LOW, BAND_HIGH)
+
+
+def test_band_sweep_on_its_edges_passes():
+    frequencies = sweep(10.0, 1e5)
+    band = measure.band_rms("case", frequencies, [50e-9] * len(frequencies), BAND_LOW, BAND_HIGH)
+    assert band == pytest.approx(50e-9 * math.sqrt(BAND_HIGH - BAND_LOW), rel=1e-9)
+
+
+@pytest.mark.parametrize("density", [0.0, -50e-9])
+def test_band_non_positive_density_fails(density):
+    frequencies = sweep()
+    densities = [density if index == 40 else 50e-9 for index in range(len(frequencies))]
+    with pytest.raises(measure.MeasureError, match="non-positive density"):
+        measure.band_rms("case", frequencies, densities, BAND_LOW, BAND_HIGH)
+
+
+def test_vbg_noise_sweep_from_20hz_prints_nothing(tmp_path):
+    vbg_noise_case(tmp_path, 0.2e-6, start=20.0)
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "does not cover" in result.stderr
+
+
+def contributors_note(stderr):
+    [line] = [line for line in stderr.splitlines() if "largest contributors" in line]
+    return [part.split() for part in line.split(": ", 2)[2].split(", ")]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_vbg_noise_largest_contributors_in_order(tmp_path, reverse):
+    # shares of the band's RMS whose squares add up to 1, the smallest left out of the note
+    band = math.hypot(*flicker_and_white_band(0.2e-6))
+    shares = [(MIRROR, math.sqrt(0.02)), (RESISTOR, 0.3), (INPUT_PAIR, 0.5), (PNP, 0.8)]
+    devices = {name: band * share for name, share in (shares[::-1] if reverse else shares)}
+    vbg_noise_case(tmp_path, 0.2e-6, devices=devices)
+
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "vbg_noise_uv", "vbg_noise_1khz_uv", "vbg_noise_uvrms", "vbg_op_v"]
+    note = contributors_note(result.stderr)
+    assert [part[0] for part in note] == [PNP, INPUT_PAIR, RESISTOR]
+    assert [float(part[1]) for part in note] == pytest.approx(
+        [0.8 * band * 1e6, 0.5 * band * 1e6, 0.3 * band * 1e6], rel=1e-3)
+    assert [part[3] for part in note] == ["(64%)", "(25%)", "(9%)"]
+
+
+@pytest.mark.parametrize("scale, passes", [(1.02, True), (0.98, True), (1.05, False), (0.5, False)])
+def test_vbg_noise_devices_must_add_up_to_band(tmp_path, scale, passes):
+    thermal, flicker = flicker_and_white_band(0.2e-6)
+    vbg_noise_case(tmp_path, 0.2e-6, devices={RESISTOR: scale * thermal, INPUT_PAIR: scale * flicker})
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert "vbg_noise_uvrms = " in result.stdout
+    else:
+        assert result.returncode == 2
+        assert result.stdout == ""
+        assert "add up to" in result.stderr
+
+
+def test_vbg_noise_generators_are_not_devices(tmp_path):
+    # Counting the generators with their devices would add up to twice the band's power
+    vbg_noise_case(tmp_path, 0.2e-6)
+    devices = measure.read_contributors(tmp_path / "case.devices")
+    assert sorted(devices) == sorted([RESISTOR, INPUT_PAIR])
+
+
+def garble_cut_line(path):
+    text = path.read_text()
+    path.write_text(text[:text.index(f"onoise_total.{INPUT_PAIR}") + 30])
+
+
+def garble_drop_devices(path):
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "xpa1" not in line))
+
+
+def garble_nan(path):
+    path.write_text(re.sub(rf"(onoise_total_{re.escape(RESISTOR)} = )\S+", r"\1nan", path.read_text()))
+
+
+def garble_negative(path):
+    text = path.read_text()
+    head, tail = text.split(f"onoise_total_{RESISTOR} = ", 1)
+    path.write_text(f"{head}onoise_total_{RESISTOR} = -{tail}")
+
+
+def garble_totals_only(path):
+    path.write_text("inoise_total = 1.0e-02\nonoise_total = 8.8e-05\n")
+
+
+def garble_empty(path):
+    path.write_text("")
+
+
+def garble_missing(path):
+    path.unlink()
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_cut_line, "expected 'name = value'"),
+    (garble_drop_devices, "add up to"),
+    (garble_nan, "not a finite number"),
+    (garble_negative, "is negative"),
+    (garble_totals_only, "no onoise_total of any device"),
+    (garble_empty, "no onoise_total of any device"),
+    (garble_missing, "cannot read"),
+])
+def test_vbg_noise_garbled_or_missing_devices_fails(tmp_path, garble, message):
+    vbg_noise_case(tmp_path, 0.2e-6)
+    garble(tmp_path / "case.devices")
+    result = run_cli("vbg_noise", "case", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "case.devices" in result.stderr
+    assert message in result.stderr
 
 
 def test_vbg_noise_dead_operating_point_prints_nan(tmp_path):
     vbg_noise_case(tmp_path, 0.2e-6, level=0.05)
     result = run_cli("vbg_noise", "case", folder=tmp_path)
     assert result.returncode == 0
-    assert result.stdout.splitlines()[:2] == ["vbg_noise_uv = nan", "vbg_noise_1khz_uv = nan"]
+    assert result.stdout.splitlines()[:3] == ["vbg_noise_uv = nan", "vbg_noise_1khz_uv = nan",
+                                              "vbg_noise_uvrms = nan"]
     assert "operating point" in result.stderr
+    assert "largest contributors" not in result.stderr
 
 
 def test_vbg_noise_spectrum_must_reach_100khz(tmp_path):

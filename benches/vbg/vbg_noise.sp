@@ -1,4 +1,4 @@
-* vbg_noise: noise density of VBG behind its 10 pF load
+* vbg_noise: noise of VBG behind its 10 pF load, its density and its contributors over the band
 .include cells/sitter_bias_vbg.spice
 
 vsup sup 0 dc {vdd} ac 1
@@ -20,7 +20,7 @@ set wr_vecnames
 * can land on a dead state of either core
 option keepopinfo
 optran 0 0 0 100n 500u 0
-noise v(vbg) vsup dec 20 100 1meg
+noise v(vbg) vsup dec 20 10 1meg
 
 setplot op1
 let vbg_op = v(vbg)
@@ -28,5 +28,10 @@ print vbg_op > noise.op
 
 setplot noise1
 wrdata noise.txt onoise_spectrum
+
+* Each device's noise from 10 Hz to 100 kHz. The summary count makes ngspice integrate every
+* device and generator, and the integrated plot is the current one once the analysis ends.
+noise v(vbg) vsup dec 20 10 100k 1
+print all > noise.devices
 .endc
 .end
