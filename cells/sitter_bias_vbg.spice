@@ -9,7 +9,7 @@ xcore VDD VSS PWD PWDB PWDD PWDBD PCORE PBIAS NBIAS VCASP VCASN bias_core
 xfilt VDD VSS PBIAS PBIAS_F bias_filter
 xout VDD VSS PWDD PBIAS_F VCASP VCASN ISRC0 ISRC1 ISNK0 ISNK1 bias_outputs
 xwires VDD VSS PCORE NBIAS VCASP VCASN PBIAS PBIAS_F PWDD PWDBD sitter_bias_wires
-xbg VDD VSS VSSK PWDD PWDBD PCORE VBG bias_bandgap
+xbg VDD VSS VSSK PWDD PCORE VBG bias_bandgap
 .ends sitter_bias_vbg_path
 
 .subckt sitter_bias_vbg VDD VSS PWD ISRC0 ISRC1 ISNK0 ISNK1 VBG
