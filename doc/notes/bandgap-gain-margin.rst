@@ -1,6 +1,10 @@
 Bandgap gain margin
 ===================
 
+This note records a failure of the bandgap's first cut. The circuit was changed since (notes
+Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band), so its sizes
+and figures are those of the first cut.
+
 With the pair doubled and the Miller capacitor at 25 x 25 um, the phase margin of the bandgap's
 loop was 62 to 82 degrees, but the phase fell from about -106 degrees at the unity-gain frequency
 (63 kHz at tt) to -180 degrees by 100 kHz, where the gain was only 4 to 6 dB below unity (4.1 dB

@@ -1,6 +1,10 @@
 Bandgap spread over mismatch
 ============================
 
+This note records a failure of the bandgap's first cut. The circuit was changed since (notes
+Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band), so its sizes
+and figures are those of the first cut.
+
 With one LVT unit of 30/20 um a side in the input pair, the sigma of VBG over 30 mismatch samples
 at tt was 10.6 mV (0.85%), against at most 1% of the nominal. The inputs' offset was about 1 mV
 sigma, and VBG carries it multiplied by 1 + R2/R1, about 11.

@@ -1,6 +1,10 @@
 Bandgap line regulation at ff_hot
 =================================
 
+This note records a failure of the bandgap's first cut. The circuit was changed since (notes
+Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band), so its sizes
+and figures are those of the first cut.
+
 With branch sources of 8/20 um, VBG moved by 2.1 mV between 1.62 and 1.98 V at ff_hot, 0.48 %/V
 against at most 0.5 %/V, while the amplifier's inputs stayed within 0.03 mV of each other.
 

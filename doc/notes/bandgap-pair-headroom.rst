@@ -1,6 +1,10 @@
 Bandgap offset from the input pair's headroom at ff_hot
 =======================================================
 
+This note records a failure of the bandgap's first cut. The circuit was changed since (notes
+Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band), so its sizes
+and figures are those of the first cut.
+
 With the tail raised to 0.2 uA, the amplifier's inputs were about 12 mV apart at ff_hot, and VBG
 read 1.333 V against about 1.22 V at the other corners. The mirror load was then four
 ``nfet_01v8`` of 1/20 um in series a side, in strong inversion at 0.1 uA, so its gate sat near

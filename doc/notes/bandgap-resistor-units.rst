@@ -1,6 +1,10 @@
 Bandgap temperature coefficient after splitting the resistors into units
 ========================================================================
 
+This note records a failure of the bandgap's first cut. The circuit was changed since (notes
+Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band), so its sizes
+and figures are those of the first cut.
+
 The ratio of R2 to R1 was first chosen with each resistor drawn as one long ``res_high_po``, where
 a ratio of 10.6 gave 20 ppm/C at tt. Split into 20 um unit segments, 5 for R1 and 53 for R2, the
 same ratio gave 40 ppm/C at tt, ss_cold and ff_hot, against at most 30 ppm/C at tt.

@@ -1,6 +1,10 @@
 Bandgap start-up limited by the amplifier's slew rate
 ====================================================
 
+This note records a failure of the bandgap's first cut. The circuit was changed since (notes
+Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band), so its sizes
+and figures are those of the first cut.
+
 With a 25 nA tail in the amplifier and a 1.8 pF Miller capacitor, VBG settled about 100 us after
 the PWD release at tt, where the start-up row allows 100 us. VG had to travel about 1.2 V, from VDD
 to the branch sources' gate voltage, at the first stage's slew rate of about 14 mV/us, and the
