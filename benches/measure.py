@@ -44,6 +44,11 @@ VBG_PSR_POINTS_PER_DECADE = 20
 # the 2.2 mV that 0.5 %/V allows from 1.62 to 1.98 V.
 VBG_SLOPE_MAX = 1.0
 
+# Q1's emitter in the dead state is read over the last 10 s of the run. A tail with a time
+# constant of up to 100 s that still moves at 20 uV/s has 2 mV to go, 4% of the kick's 50 mV.
+KICK_DEAD_SPAN = 10.0
+KICK_SLOPE_MAX = 20e-6
+
 PAIR = re.compile(r"\s*([^\s=]+)\s*=\s*(\S+)\s*")
 
 
@@ -342,12 +347,12 @@ def window_slope(wave, name, window):
     return (late - early) / (middle - start)
 
 
-def check_settled(wave, name, window, label):
+def check_settled(wave, name, window, label, limit=VBG_SLOPE_MAX):
     slope = window_slope(wave, name, window)
-    if abs(slope) > VBG_SLOPE_MAX:
+    if abs(slope) > limit:
         raise MeasureError(
             f"{wave.path}: {name} still moves at {slope:.3g} mV/ms over the {label} window, "
-            f"more than {VBG_SLOPE_MAX:g} mV/ms")
+            f"more than {limit:g} mV/ms")
 
 
 # Benches
@@ -825,6 +830,90 @@ def measure_vbg_supply_step(folder, case):
     return lines + [("vbg_high_v", high), ("vbg_low_v", low)]
 
 
+# Bandgap kick
+
+def segment(wave, names, start, end):
+    """The named columns from start to end, both ends interpolated."""
+    xs = wave.scale
+    first, last = bisect.bisect_right(xs, start), bisect.bisect_left(xs, end)
+    return {name: [interpolate(xs, wave.columns[name], start)] + wave.columns[name][first:last]
+            + [interpolate(xs, wave.columns[name], end)] for name in names}
+
+
+def check_sweep(path, levels):
+    """Q1's emitter moves one way only over the sweep, and moves."""
+    steps = [after - before for before, after in zip(levels, levels[1:])]
+    if all(step >= 0 for step in steps) or all(step <= 0 for step in steps):
+        if levels[-1] != levels[0]:
+            return
+        raise MeasureError(f"{path}: ve1 stays at {levels[0]:g} V over the sweep")
+    raise MeasureError(f"{path}: ve1 turns back during the sweep, so no single firing level")
+
+
+def kick_crossings(levels, kicks, supplies):
+    """ve1 at every crossing of the kick through half the supply, and whether the kick rose there."""
+    above = [kick - supply / 2 for kick, supply in zip(kicks, supplies)]
+    crossings = []
+    for index in range(1, len(above)):
+        before, after = above[index - 1], above[index]
+        if (before >= 0) != (after >= 0):
+            share = before / (before - after)
+            level = levels[index - 1] + share * (levels[index] - levels[index - 1])
+            crossings.append((level, after >= 0))
+    return crossings
+
+
+def kick_dead_level(folder, case):
+    wave = read_waveform(folder / f"{case}_dead.txt", "time", ("ve1",) + OUTPUTS)
+    window = wave.window(wave.end, "dead", span=KICK_DEAD_SPAN)
+    check_settled(wave, "ve1", window, "dead", limit=KICK_SLOPE_MAX)
+    working = live(wave.currents(window), f"the dead window of {wave.path}")
+    return wave.mean("ve1", window), working
+
+
+def kick_fire_level(folder, case):
+    """Q1's VEB at which the kick fires, from a sweep of the emitter in either direction.
+
+    The kick fires when its node rises through half the supply as VEB falls, since xmk then
+    pulls the sources' gate down. A node that never crosses, crosses more than once, or rises
+    as VEB rises leaves no firing level.
+    """
+    wave = read_waveform(folder / f"{case}_fire.txt", "time", ("ve1", "kick", "vdd") + OUTPUTS)
+    path = folder / f"{case}.event"
+    events = read_pairs(path, ("t_sweep_start", "t_sweep_end"))
+    start, end = events["t_sweep_start"], events["t_sweep_end"]
+    if not start < end:
+        raise MeasureError(f"{path}: t_sweep_start {start:g} s must come before t_sweep_end {end:g} s")
+    run_reaches(wave, start, "t_sweep_start")
+    run_reaches(wave, end, "t_sweep_end")
+
+    sweep = segment(wave, ("ve1", "kick", "vdd"), start, end)
+    check_sweep(wave.path, sweep["ve1"])
+    crossings = kick_crossings(sweep["ve1"], sweep["kick"], sweep["vdd"])
+    if not crossings:
+        raise MeasureError(f"{wave.path}: kick never crosses half the supply during the sweep")
+    if len(crossings) > 1:
+        levels = ", ".join(f"{level:.4g}" for level, _ in crossings)
+        raise MeasureError(f"{wave.path}: kick crosses half the supply {len(crossings)} times, at ve1 {levels} V")
+
+    [(level, rising)] = crossings
+    falling_sweep = sweep["ve1"][-1] < sweep["ve1"][0]
+    if rising != falling_sweep:
+        raise MeasureError(f"{wave.path}: kick rises with ve1 at {level:.4g} V, so it does not fire as VEB falls")
+    working = live(wave.currents((start, end)), f"the sweep of {wave.path}")
+    return level, working
+
+
+def measure_vbg_kick(folder, case):
+    """Q1's VEB with the sources held off, the VEB below which the kick fires, and the margin between them."""
+    dead, dead_working = kick_dead_level(folder, case)
+    fire, fire_working = kick_fire_level(folder, case)
+    margin = (fire - dead) * 1e3
+    return [("veb_dead_v", dead if dead_working else math.nan),
+            ("veb_fire_v", fire if fire_working else math.nan),
+            ("kick_margin_mv", margin if dead_working and fire_working else math.nan)]
+
+
 MEASURES = {
     "startup": measure_startup,
     "stuck": measure_stuck,
@@ -842,6 +931,7 @@ MEASURES = {
     "vbg_stuck": measure_vbg_stuck,
     "vbg_supply_rejection": measure_vbg_supply_rejection,
     "vbg_supply_step": measure_vbg_supply_step,
+    "vbg_kick": measure_vbg_kick,
 }
 SEVERAL_CASES = ("startup", "startup_current", "vbg_startup", "vbg_stuck")
 WHOLE_RUN = ("vbg_startup",)

@@ -1524,3 +1524,218 @@ def test_vbg_step_garbled_number_fails(tmp_path):
     assert result.returncode == 2
     assert result.stdout == ""
     assert "case.txt:1501: not a number" in result.stderr
+
+
+# Bandgap kick
+
+SWEEP_START, SWEEP_END, KICK_END = 2.0, 12.0, 40.0
+
+
+def kick_grid(end=KICK_END, step=0.01):
+    return [index * step for index in range(round(end / step) + 1)]
+
+
+def kick_dead(folder, ve1, end=KICK_END, current=UA):
+    times = kick_grid(end)
+    columns = {"time": times, "ve1": [ve1(t) for t in times]}
+    columns.update({name: [current] * len(times) for name in OUTPUTS})
+    write_table(folder / "kick_dead.txt", columns)
+
+
+def falling_sweep(top=0.7, bottom=0.0):
+    return step(SWEEP_START, top, bottom, rise=SWEEP_END - SWEEP_START)
+
+
+def rising_sweep(top=0.7, bottom=0.0):
+    return step(SWEEP_START, bottom, top, rise=SWEEP_END - SWEEP_START)
+
+
+def logistic_kick(threshold, high=1.8, width=0.01):
+    """High below the threshold, low above it, half of high exactly at it."""
+    return lambda level: high / (1 + math.exp((level - threshold) / width))
+
+
+def kick_fire(folder, ve1, kick, vdd=1.8, current=UA, **events):
+    times = kick_grid()
+    levels = [ve1(t) for t in times]
+    columns = {"time": times, "ve1": levels, "kick": [kick(t, level) for t, level in zip(times, levels)],
+               "vdd": [vdd] * len(times)}
+    columns.update({name: [current] * len(times) for name in OUTPUTS})
+    write_table(folder / "kick_fire.txt", columns)
+    write_pairs(folder / "kick.event", **{"t_sweep_start": SWEEP_START, "t_sweep_end": SWEEP_END, **events})
+
+
+def static(shape):
+    return lambda t, level: shape(level)
+
+
+def kick_case(folder, dead, threshold, sweep=None, **fire):
+    kick_dead(folder, constant(dead))
+    kick_fire(folder, sweep or falling_sweep(), static(logistic_kick(threshold)), **fire)
+
+
+@pytest.mark.parametrize("sweep", [falling_sweep(), rising_sweep()])
+def test_kick_fire_level_in_both_sweep_directions(tmp_path, sweep):
+    kick_case(tmp_path, 0.1523, 0.3187, sweep=sweep)
+    lines = measure.measure_vbg_kick(tmp_path, "kick")
+    assert [name for name, _ in lines] == ["veb_dead_v", "veb_fire_v", "kick_margin_mv"]
+    assert values(lines, "veb_fire_v") == [pytest.approx(0.3187, abs=1e-4)]
+    assert values(lines, "kick_margin_mv") == [pytest.approx(166.4, abs=0.1)]
+
+
+def test_kick_fires_at_half_the_supply_pin(tmp_path):
+    # A kick node that swings to 1.98 V crosses 0.81 V at 0.409 of its swing, above the threshold
+    width = 0.01
+    kick_dead(tmp_path, constant(0.1))
+    kick_fire(tmp_path, falling_sweep(), static(logistic_kick(0.25, high=1.98, width=width)), vdd=1.62)
+    expected = 0.25 + width * math.log(1.98 / 0.81 - 1)
+    [fire] = values(measure.measure_vbg_kick(tmp_path, "kick"), "veb_fire_v")
+    assert fire == pytest.approx(expected, abs=1e-4)
+    assert fire - 0.25 == pytest.approx(3.67e-3, abs=1e-4)
+
+
+def test_kick_crossings_outside_the_sweep_are_ignored(tmp_path):
+    # the kick rises as the reference starts, well before the sweep, with ve1 already at its top
+    shape = logistic_kick(0.42)
+
+    def kick(t, level):
+        return 1.8 * max(0.0, 1 - abs(t - 0.5)) + shape(level)
+
+    kick_dead(tmp_path, constant(0.2))
+    kick_fire(tmp_path, falling_sweep(), kick)
+    assert values(measure.measure_vbg_kick(tmp_path, "kick"), "veb_fire_v") == [pytest.approx(0.42, abs=1e-4)]
+
+
+@pytest.mark.parametrize("final, start", [(0.1523, 0.03), (0.4864, 0.7)])
+def test_kick_dead_level_is_the_settled_emitter(tmp_path, final, start):
+    def emitter(t):
+        return final + (start - final) * math.exp(-t / 0.3)
+
+    kick_dead(tmp_path, emitter)
+    kick_fire(tmp_path, falling_sweep(), static(logistic_kick(0.3)))
+    lines = measure.measure_vbg_kick(tmp_path, "kick")
+    assert values(lines, "veb_dead_v") == [pytest.approx(final, abs=1e-6)]
+    assert values(lines, "kick_margin_mv") == [pytest.approx((0.3 - final) * 1e3, abs=0.1)]
+
+
+def test_kick_dead_level_still_moving_fails(tmp_path):
+    kick_dead(tmp_path, lambda t: 0.2 + 50e-6 * t)
+    kick_fire(tmp_path, falling_sweep(), static(logistic_kick(0.3)))
+    with pytest.raises(measure.MeasureError, match="ve1 still moves .* over the dead window"):
+        measure.measure_vbg_kick(tmp_path, "kick")
+
+    kick_dead(tmp_path, lambda t: 0.2 + 10e-6 * t)
+    assert values(measure.measure_vbg_kick(tmp_path, "kick"), "veb_dead_v") == [pytest.approx(0.20035, abs=1e-6)]
+
+
+def test_kick_dead_run_shorter_than_window_fails(tmp_path):
+    kick_dead(tmp_path, constant(0.2), end=8.0)
+    kick_fire(tmp_path, falling_sweep(), static(logistic_kick(0.3)))
+    with pytest.raises(measure.MeasureError, match="dead window"):
+        measure.measure_vbg_kick(tmp_path, "kick")
+
+
+def test_kick_negative_margin_is_printed(tmp_path):
+    kick_case(tmp_path, 0.4864, 0.4213)
+    result = run_cli("vbg_kick", "kick", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["veb_dead_v", "veb_fire_v", "kick_margin_mv"]
+    margin = float(result.stdout.splitlines()[2].split(" = ")[1])
+    assert margin == pytest.approx(-65.1, abs=0.1)
+
+
+def test_kick_that_never_crosses_fails(tmp_path):
+    kick_dead(tmp_path, constant(0.2))
+    kick_fire(tmp_path, falling_sweep(), static(constant(0.3)))
+    result = run_cli("vbg_kick", "kick", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "kick never crosses half the supply" in result.stderr
+
+
+@pytest.mark.parametrize("thresholds, count", [((0.45, 0.35), 2), ((0.5, 0.4, 0.3), 3)])
+def test_kick_that_crosses_more_than_once_fails(tmp_path, thresholds, count):
+    # each threshold flips the kick node, so it crosses once at each
+    def kick(t, level):
+        flips = sum(1 for threshold in thresholds if level < threshold)
+        return 1.8 if flips % 2 else 0.0
+
+    kick_dead(tmp_path, constant(0.2))
+    kick_fire(tmp_path, falling_sweep(), kick)
+    result = run_cli("vbg_kick", "kick", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert f"crosses half the supply {count} times" in result.stderr
+
+
+def test_kick_rising_with_vbe_fails(tmp_path):
+    rising = logistic_kick(0.3)
+    kick_dead(tmp_path, constant(0.2))
+    kick_fire(tmp_path, falling_sweep(), static(lambda level: 1.8 - rising(level)))
+    with pytest.raises(measure.MeasureError, match="does not fire as VEB falls"):
+        measure.measure_vbg_kick(tmp_path, "kick")
+
+
+@pytest.mark.parametrize("ve1, message", [
+    (lambda t: 0.35 + 0.3 * math.cos(t), "turns back during the sweep"),
+    (constant(0.35), "stays at 0.35 V"),
+])
+def test_kick_sweep_must_move_one_way(tmp_path, ve1, message):
+    kick_dead(tmp_path, constant(0.2))
+    kick_fire(tmp_path, ve1, static(logistic_kick(0.3)))
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_vbg_kick(tmp_path, "kick")
+
+
+@pytest.mark.parametrize("events, message", [
+    ({"t_sweep_end": 50.0}, "t_sweep_end at 5e\\+07 us lies outside the run"),
+    ({"t_sweep_start": 12.0, "t_sweep_end": 2.0}, "must come before t_sweep_end"),
+])
+def test_kick_sweep_events_outside_run_or_out_of_order_fail(tmp_path, events, message):
+    kick_dead(tmp_path, constant(0.2))
+    kick_fire(tmp_path, falling_sweep(), static(logistic_kick(0.3)), **events)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure_vbg_kick(tmp_path, "kick")
+
+
+@pytest.mark.parametrize("dead, fire, expected", [
+    (0.0, UA, ["veb_dead_v = nan", "veb_fire_v = 0.3", "kick_margin_mv = nan"]),
+    (UA, 0.0, ["veb_dead_v = 0.2", "veb_fire_v = nan", "kick_margin_mv = nan"]),
+])
+def test_kick_without_running_reference_prints_nan(tmp_path, dead, fire, expected):
+    kick_dead(tmp_path, constant(0.2), current=dead)
+    kick_fire(tmp_path, falling_sweep(), static(logistic_kick(0.3)), current=fire)
+    result = run_cli("vbg_kick", "kick", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == expected
+    assert "figure not measured" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["kick_dead.txt", "kick_fire.txt", "kick.event"])
+def test_kick_missing_file_fails(tmp_path, name):
+    kick_case(tmp_path, 0.2, 0.3)
+    (tmp_path / name).unlink()
+    result = run_cli("vbg_kick", "kick", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("kick_fire.txt", "e-01", "e-0l", "not a number"),
+    ("kick_dead.txt", " 2.0000000000e-01", " nan", "not a finite number"),
+    ("kick_fire.txt", " kick ", " kock ", "missing column kick"),
+    ("kick.event", "t_sweep_end", "t_sweep_stop", "missing t_sweep_end"),
+])
+def test_kick_garbled_file_fails(tmp_path, name, old, new, message):
+    kick_case(tmp_path, 0.2, 0.3)
+    path = tmp_path / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    result = run_cli("vbg_kick", "kick", folder=tmp_path)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert name in result.stderr
+    assert message in result.stderr
