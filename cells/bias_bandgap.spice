@@ -170,7 +170,7 @@ xks9 k9 PCORE k8 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218
 xks10 k10 PCORE k9 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xks11 k11 PCORE k10 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xks12 kick PCORE k11 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmd kick ve1 VSSK VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ takes the stack's current at a VEB well below its running value at every corner
+xmd kick ve1 VSSK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ fires below about 0.36 V of VEB at 125 C and 0.50 V at -40 C, at least 86 mV above the dead-state VEB at every corner
 xmk VG kick VSSK VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ pulls VG down while xmd is off
 xkr kick PWDD VSSK VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
