@@ -8,7 +8,8 @@ Findings 15 to 18 come from a review of the first cut, with probes on the schema
 19 to 21 from a review of the drawn macro. Finding 20a was met while covering finding 20. Findings
 22 to 26 come from a review of the plan of the second product, sitter_bias_vbg, before its design
 work, and findings 27 to 30 from a review of the released macro. Findings 31 to 37 were met during
-the first cut of the second product's bandgap. The last column names the bench, row or test of
+the first cut of the second product's bandgap, and findings 38 to 44 come from a review of that
+first cut, with probes on the extracted blocks and the bandgap's schematic. The last column names the bench, row or test of
 this project that covers the case, and from finding 22 on the run that covered it.
 
 .. list-table::
@@ -321,3 +322,55 @@ this project that covers the case, and from finding 22 on the run that covered i
        a step into VGM rings.
      - About 3 pF from the amplifier's tail node to VSS (note Bandgap gain margin).
      - ``vbg_gain_margin`` (11.7 dB at ff_hot) and ``vbg_phase_margin`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit d95902a)
+   * - 38
+     - high
+     - VBG follows the supply above 1 kHz: VBG/VDD is 0.039 at 1 kHz, 0.32 at 10 kHz and 0.64 at
+       100 kHz at tt, and a 10 us step from 1.98 to 1.62 V moves VBG by 164 to 259 mV at ss_cold.
+     - VG on a diode to VDD fed by ``xcs``, the dominant pole on o1 with MIM to VSS, and the input
+       pair's n-well on its tail node (note Bandgap supply rejection).
+     - ``vbg_supply_rejection`` (largest VBG/VDD from 10 Hz to 1 MHz, 0.017 at ss_cold) and
+       ``vbg_supply_step`` (2.9 mV at ss_cold) at every corner (the run of ``signoff/sitter_bias_vbg.toml`` on commit 5b1d416)
+   * - 39
+     - medium
+     - A 300 ns PWD pulse on the running macro at ss_cold takes VBG to 0.01 V, then to the rail
+       4.8 us later, and it settles only after 63 us; a release peaks at 1.305 V.
+     - The diode on VG carries only what ``xcs`` sinks, so no branch runs while the amplifier is
+       unbiased; a standing sink from the load mirror for a deterministic start (note Bandgap start
+       and restart).
+     - ``vbg_startup`` and ``vbg_peak`` over the release, both ramps and PWD pulses of 100 ns to
+       10 us (87.6 us at ss_cold, at most 0.019%), and ``vbg_startup_mismatch`` (the run of ``signoff/sitter_bias_vbg.toml`` on commit 5b1d416)
+   * - 40
+     - medium
+     - None of the bandgap's MOS lines gives junction areas, while the margins rest on them.
+     - ``as``, ``ad``, ``ps`` and ``pd`` on every MOS of ``bias_bandgap``.
+     - ``vbg_phase_margin``, ``vbg_gain_margin``, ``vbg_startup`` and ``vbg_stuck`` at five corners,
+       the margins in the README (the run of ``signoff/sitter_bias_vbg.toml`` on commit 5b1d416)
+   * - 41
+     - medium
+     - The noise row is read behind the output pole, and nothing holds the band: about 347 uVrms
+       from 10 Hz to 100 kHz at tt in the first cut.
+     - PNPs 1:48 for R2/R1 of 5.75, higher branch currents and a low-gm mirror load (note Bandgap
+       noise over a band, with the three largest contributors).
+     - ``vbg_noise_band`` (198.0 uVrms at ss_hot) at every corner, the 1 kHz density printed (the run of ``signoff/sitter_bias_vbg.toml`` on commit 5b1d416)
+   * - 42
+     - medium
+     - The bandgap's devices alone are about 6,000 um^2 before the PNP array and spacing, against a
+       plan of 4,000.
+     - An area plan: bias_bandgap about 7,600 um^2 against 8,000, the second macro about 19,700 um^2
+       against 20,000 (README, section Area plan).
+     - the key ``sitter_bias_vbg_area`` in ``signoff/pending`` until the second macro is drawn
+   * - 43
+     - low
+     - With VG forced to VDD, leakage holds Q1's VEB at 0.113 V at ff_hot against a firing
+       threshold near 0.19 V. Measured on the repaired bandgap, the margin was 36.5 mV at ss_hot,
+       42 mV at ff_hot and -5.5 mV at ff_cold, where leakage holds Q1's VEB at 0.41 V.
+     - The threshold device ``xmd`` is 0.42/8 um in place of 4/1 um, which raises the firing level
+       at every temperature and leaves it about 0.11 V below the running VEB at ff_hot.
+     - ``vbg_kick_margin`` (86 mV at ff_cold) (the run of ``signoff/sitter_bias_vbg.toml`` on commit 5b1d416)
+   * - 44
+     - low
+     - ``vbg_temperature`` measures inside its control loop, where a failed transient leaves each
+       measure with its old value.
+     - Each point writes its own waveform, and ``measure.py`` takes the mean and slope and fails on
+       a missing, short or garbled point.
+     - ``vbg_temperature``, and the unit tests with a missing point and a point that ends early

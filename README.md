@@ -3,9 +3,9 @@
 This project holds two bias macros for a sensor-interface chip on SKY130. sitter_bias is a 1 uA
 bias generator with two current sources and two current sinks, signed off and released as it
 stands. sitter_bias_vbg is the same macro with a fifth block, a bandgap that delivers a voltage
-VBG near 1.237 V, started through the running reference by the same start-up block. The second
-product is at its first cut: its four shared blocks are the drawn and extracted ones, and the
-bandgap is simulated from its schematic.
+VBG near 1.237 V, started through the running reference by the same start-up block. In the second
+product the four shared blocks are the drawn and extracted ones, and the bandgap, repaired for
+supply rejection, restart and noise, is simulated from its schematic until it is drawn.
 
 sitter_bias is built from 1.8 V devices except for the start-up's keeper stack, which uses the kit's thick-oxide PMOS at the same
 1.8 V supply for its smaller channel charge. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
@@ -30,8 +30,8 @@ sources and two cascoded sinks deliver 1 uA each.
          bias_startup: kick on PCORE and VCASP, threshold device on NBIAS,       │
                        coupling capacitor from PWDBD, keeper and its bypass      │
                                                                                  │
-         bias_bandgap (sitter_bias_vbg only): PNPs 1:8, amplifier and kick ──────┼──► VBG
-                       biased from PCORE, kick shut off by Q1's VEB              │
+         bias_bandgap (sitter_bias_vbg only): PNPs 1:48, VG on a diode to VDD, ──┼──► VBG
+                       amplifier biased from PCORE, kick shut off by Q1's VEB    │
         VSS ─────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -123,43 +123,52 @@ row is met at every corner.
 
 ### The bandgap
 
-bias_bandgap is a voltage-mode bandgap. Three matched PMOS sources (16/20 um, about 0.52 uA each
+bias_bandgap is a voltage-mode bandgap. Three matched PMOS sources (10/8 um, about 0.62 uA each
 at 27 C) feed Q1, one unit of the kit's vertical PNP `sky130_fd_pr__pnp_05v5_W3p40L3p40`; R1 above
-eight units in parallel; and R2 above a third unit, whose top is VBG. An amplifier holds Q1's
-emitter and the top of R1 equal, so R1 carries UT ln 8 and VBG = VEB + (R2 / R1) UT ln 8. R1 and
-R2 are 5 and 54 unit segments of `res_high_po` (0.35/20 um), whose ratio sets both the level and
-the temperature coefficient. The amplifier is two stages: an LVT PMOS input pair (two 30/20 um
-units a side) on a 0.2 uA tail, an LVT NMOS mirror load, and an NMOS common-source stage on a
-0.25 uA load that drives the sources' gates, with a Miller capacitor of about 1.25 pF and a zero
-resistor of about 1 MOhm. Every current of the amplifier and the kick is mirrored from PCORE, so
-the bandgap runs only once the reference does, and power-down turns it off with VBG pulled to VSS.
+48 units in parallel; and R2 above a third unit, whose top is VBG. An amplifier holds Q1's
+emitter and the top of R1 equal, so R1 carries UT ln 48 and VBG = VEB + (R2 / R1) UT ln 48. R1 and
+R2 are 8 and 46 unit segments of `res_high_po` (0.35/20 um), whose ratio sets both the level and
+the temperature coefficient.
 
-We chose voltage mode over current mode for the supply current. Voltage mode with three branches
-near 0.5 uA and an amplifier of 0.45 uA adds about 2.1 uA, and the macro draws 11.16 uA at tt
-against the specification's 12 uA. A current-mode core at zero coefficient carries about 1.16
-times its PTAT current in each branch, about 3 uA in all, which would exceed the row, or needs two
-CTAT resistors of about 4.6 MOhm. Voltage mode leaves only about 0.39 V across the sources at
-1.62 V, so they have no cascodes and line regulation rests on the loop gain (84 dB at tt). The
-input pair is LVT because its input level is VEB, up to 0.79 V at ss and -40 C, and a standard
-pair would leave its tail no headroom. The pair's size is set by mismatch: the offset appears on
-VBG multiplied by 1 + R2/R1, about 11.
+The sources' gate VG is a diode-connected PMOS (`xml`, 0.75 of a source) fed by an NMOS (`xcs`),
+so VG is referenced to VDD at every frequency and a supply step reaches the sources' gates and
+sources alike. The amplifier in front of it is an LVT PMOS pair (two 30/5 um units a side) on a
+0.36 uA tail, in its own n-well tied to the tail node, with a mirror load of three long LVT NMOS a
+side. Its output o1 drives `xcs`, and a MIM capacitor of about 7.2 pF from o1 to VSS sets the
+dominant pole. A standing sink of about 30 nA from VG, taken from the load mirror, gives the
+branches some tens of nA as soon as the amplifier is biased, so Q1's emitter sits UT ln 48 above
+the top of R1 and the amplifier always turns the branches on; once the bandgap runs it is only a
+share of the diode's current. Every current of the amplifier and the kick is mirrored from PCORE,
+so the bandgap runs only once the reference does. Power-down pulls o1 and VBG to VSS, and VG then
+rests where the diode carries no current, which leaves the sources off.
+
+We chose voltage mode over current mode for the supply current. A current-mode core at zero
+coefficient carries about 1.16 times its PTAT current in each branch, which would exceed the
+supply row, or needs two CTAT resistors of about 4.6 MOhm. Voltage mode leaves only VDD - VBG,
+about 0.38 V, across the output source at 1.62 V, so the sources have no cascodes and are sized
+for a low overdrive. The input pair is LVT because its input level is VEB, up to 0.79 V at ss and
+-40 C. The PNP ratio of 48 keeps R2/R1 at 5.75, which divides the amplifier's offset and noise on
+VBG by about 1.9 against a ratio of 8. The time constant of R2 with the 10 pF load is also that
+of VBG's start, so the branch currents are as high as the supply row allows: the macro draws
+11.73 uA at tt against 12.
 
 The bandgap shares the start-up without changing it. bias_startup still releases the loop's kick
 from NBIAS alone, so nothing in the bandgap can hold or fire it. The bandgap's own kick is an NMOS
-that pulls the sources' gates down, its gate pulled up by twelve long PMOS in series on PCORE
-(1 to 3 nA) and pulled down by a threshold device whose gate is Q1's emitter. Once Q1 conducts,
-that device takes the stack's current and the kick lets go; the stack's current is the kick's only
-steady current, and it returns through its own port VSSK so that the start-up current row can add
-it to bias_startup's. In the first cut the bandgap also starts with the kick left open, at every
-corner, on a 10 us ramp and after a PWD release (`vbg_stuck`, run by `signoff sim` on commit
-d95902a): the amplifier, biased from the running reference, sees Q1's emitter above the top of R1
-by about UT ln 8 at any current below the running one and turns the branches on by itself. The
-kick stays as the guard against a zero state that these runs do not reach.
+that pulls VG down, its gate pulled up by twelve long PMOS in series on PCORE (1 to 3 nA) and
+pulled down by a threshold device whose gate is Q1's emitter. Once Q1 conducts, that device takes
+the stack's current and the kick lets go; the stack's current is the kick's only steady current,
+and it returns through its own port VSSK so that the start-up current row can add it to
+bias_startup's. The bandgap also starts with the kick left open, at every corner (`vbg_stuck`),
+because of the standing sink, so the kick is the guard against a zero state that these runs do
+not reach.
+
+The notes Bandgap supply rejection, Bandgap start and restart and Bandgap noise over a band give
+the failures of the first cut and of the trials on the way to this circuit.
 
 ### Results of sitter_bias_vbg
 
 The figures below come from the sign-off's table of `signoff run signoff/sitter_bias_vbg.toml` on
-commit d95902a, which ended SIGNOFF OPEN. They are on the four drawn blocks extracted with their
+commit 5b1d416, which ended SIGNOFF OPEN. They are on the four drawn blocks extracted with their
 wire loads, and on bias_bandgap's schematic, which has no layout yet, so no wire of the bandgap is
 counted. The configuration includes the locked limits of sitter_bias, so every row of the
 specification is judged on the second product, followed by the project's rows for VBG. The stated
@@ -169,59 +178,102 @@ nominal of VBG is 1.237 V, at tt, 1.8 V and 27 C, into 10 pF with no DC load.
 |---|---|---|---|---|---|
 | Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met |
 | Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met |
-| Start-up time after the PWD release, every output within 1% | at most 100 | 56.568 | us | ss_cold | met |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.953 | us | ss_cold | met |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.494 | us | ss_cold | met |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.907 | us | ss_cold | met |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met |
-| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.923 | us | tt sample 2 | met |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.337 | us | tt sample 2 | met |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.845 | us | tt sample 2 | met |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.307 | us | tt sample 2 | met |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met |
 | Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed; out of reach, as for sitter_bias |
 | Start-up circuit current once settled | at most 10 | 5.1817 | nA | ff_cold | met |
-| Output current noise at 100 kHz, each output | at most 2 | 1.2476 | pA/rtHz | ff_hot | met |
+| Output current noise at 100 kHz, each output | at most 2 | 1.2465 | pA/rtHz | ff_hot | met |
 | Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met |
 | Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3797 | % | ss_cold, sigma of 30 samples | met |
 | Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.6794 | % | ss_cold, sigma of 30 samples | met |
-| Supply current with PWD low | at most 12 | 11.163 | uA | tt | met |
-| Model start-up time against the transistors' after the PWD release | at most 20 | 0.64864 | % | ff_cold | met |
-| Supply current with PWD high | at most 20 | 12.59 | nA | ff_hot | met (stretch) |
+| Supply current with PWD low | at most 12 | 11.729 | uA | tt | met |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.81916 | % | ff_cold | met |
+| Supply current with PWD high | at most 20 | 14.019 | nA | ff_hot | met (stretch) |
 | Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met (stretch) |
-| VBG at typical, 1.8 V and 27 C, 10 pF and no DC load, within 1% of 1.237 V | at least 1.2246, at most 1.2494 | 1.2371 | V | tt | met |
-| VBG at 27 C at every process corner, no trim, within 3% of 1.237 V | at least 1.1999, at most 1.2741 | 1.2382 | V | ss_cold temp=27 | met |
-| VBG within 1% of its final value after the PWD release, and after VDD crosses 1.62 V on the 10 us and 1 ms ramps | at most 100 | 78.902 | us | ss_hot | met |
-| VBG within 1% after the PWD release and both ramps, 30 mismatch samples | at most 100 | 60.8 | us | tt sample 22 | met |
-| Sigma of VBG over 30 mismatch samples, at most 1% of 1.237 V | at most 12.37 | 7.0432 | mV | tt, sigma of 30 samples | met |
-| Temperature coefficient of VBG, box method from -40 to 125 C, typical process | at most 30 | 22.959 | ppm/C | tt | met |
-| Temperature coefficient of VBG, box method from -40 to 125 C, slow and fast process | at most 60 | 23.675 | ppm/C | ss_cold | met |
-| VBG change from 1.62 to 1.98 V | at most 0.5 | 0.34137 | %/V | ff_hot | met |
-| VBG noise density at 100 kHz behind its 10 pF load | at most 1 | 0.55512 | uV/rtHz | ff_hot | met |
-| Phase margin of the bandgap amplifier's loop, from its loop gain by double injection at vlg | at least 45 | 82.868 | deg | ff_hot | met |
-| Gain margin of the bandgap amplifier's loop, from the same loop gain | at least 10 | 11.727 | dB | ff_hot | met |
-| Current of every start-up device once settled, bias_startup's and the bandgap kick's, after the PWD release and after a power-up | at most 10 | 7.4961 | nA | ff_hot | met |
+| VBG at typical, 1.8 V and 27 C, 10 pF and no DC load, within 1% of 1.237 V | at least 1.2246, at most 1.2494 | 1.2369 | V | tt | met |
+| VBG at 27 C at every process corner, no trim, within 3% of 1.237 V | at least 1.1999, at most 1.2741 | 1.2356 | V | ff_hot temp=27 | met |
+| VBG within 1% of its final value after the PWD release, after VDD crosses 1.62 V on the 10 us and 1 ms ramps, and after PWD pulses of 100 ns to 10 us | at most 100 | 87.594 | us | ss_cold | met |
+| VBG within 1% after the PWD release, both ramps and the PWD pulses, 30 mismatch samples | at most 100 | 72.053 | us | tt sample 2 | met |
+| VBG's peak above its final value after the PWD release, both ramps and PWD pulses of 100 ns to 10 us | at most 5 | 0.018761 | % | ss_cold | met |
+| Sigma of VBG over 30 mismatch samples, at most 1% of 1.237 V | at most 12.37 | 10.423 | mV | tt, sigma of 30 samples | met |
+| Temperature coefficient of VBG, box method from -40 to 125 C, typical process | at most 30 | 25.62 | ppm/C | tt | met |
+| Temperature coefficient of VBG, box method from -40 to 125 C, slow and fast process | at most 60 | 28.46 | ppm/C | ss_cold | met |
+| VBG change from 1.62 to 1.98 V | at most 0.5 | 0.3644 | %/V | ff_hot | met |
+| VBG noise density at 100 kHz behind its 10 pF load | at most 1 | 0.20648 | uV/rtHz | ff_hot | met |
+| VBG noise integrated from 10 Hz to 100 kHz behind its 10 pF load | at most 200 | 198.03 | uVrms | ss_hot | met |
+| Largest VBG change per volt of VDD from 10 Hz to 1 MHz, small signal on VDD through 10 Ohm | at most 0.03 | 0.016912 | V/V | ss_cold | met |
+| Largest VBG excursion from its settled value when VDD steps from 1.98 to 1.62 V and back in 10 us | at most 12.4 | 2.8621 | mV | ss_cold | met |
+| Margin of the bandgap's kick: Q1's VEB at which the kick fires, less Q1's VEB with the branch sources held off | at least 50 | 86.132 | mV | ff_cold | met |
+| Phase margin of the bandgap amplifier's loop, from its loop gain by double injection at vlg | at least 45 | 78.638 | deg | ff_hot | met |
+| Gain margin of the bandgap amplifier's loop, from the same loop gain | at least 10 | 12.28 | dB | ff_hot | met |
+| Current of every start-up device once settled, bias_startup's and the bandgap kick's, after the PWD release and after a power-up | at most 10 | 7.5104 | nA | ff_hot | met |
 
 The row without the start-up is missed at ff_hot only, as for sitter_bias; at ss_hot it stays at
 0.09% here, against 108.4% in sitter_bias, held by the bandgap's gates on PCORE. It has its own
-line in `signoff/pending` and the same records of attempts. The noise density of VBG at 1 kHz is
-2.83 to 2.94 uV/rtHz over the corners, from the amplifier's flicker noise. The gain margin row is
-the project's own: the phase margin alone did not show that a step into the loop rang near
-100 kHz until the amplifier's tail node was held by 3 pF (note Bandgap gain margin). The
-operating points of the noise and loop benches converge only through ngspice's transient fallback;
-each bench checks that VBG sits at its running level before it prints a figure.
+line in `signoff/pending` and the same records of attempts. The thinnest margin is the band
+noise at ss_hot, 198.0 uVrms against 200, because thermal noise rises with temperature; the
+mismatch spread of VBG is next, 10.4 mV against 12.37. The noise density at 1 kHz is 1.4 to
+1.6 uV/rtHz over the corners. At tt the largest contributors to the band noise are the source
+xm2, Q1's own flicker noise and the output source xm3 (note Bandgap noise over a band). The
+operating points of the noise, loop and supply-rejection benches come from a transient start,
+and each bench checks that VBG sits at its running level before it prints a figure.
 
-VBG has no buffer, so a fast supply step reaches it. In the line bench's step from 1.62 to 1.98 V
-in 10 us, VBG rose by 0.10 V at ff_hot, 0.16 V at tt and 0.26 V at ss_cold (the waveforms of the
-run on d95902a), and it came back within 1% about 40 us after the step. During the step the branch
-sources' gate lags the supply by up to 60 mV, and the output branch's extra current charges the
-10 pF load, which then discharges through R2. No row of the specification covers it, and a chip
-that steps its supply while it uses VBG must allow for it.
+### Margins
 
-The planted fault of the second product draws the PNP array 1:1. It fails the VBG row at tt, and
-on a patched copy (`signoff sim` at tt, ff_hot and ss_cold) the current outputs' start-up, noise,
-start-up current and supply figures were those of the intact macro.
+| Corner | Phase margin | Gain margin | VBG start, worst case | Kick margin | Start with the kick left open |
+|---|---|---|---|---|---|
+| tt | 79.5 deg | 14.1 dB | 69.9 us | 251 mV | VBG 1.2369 V, Q1 0.61 uA |
+| ss_cold | 82.0 deg | 16.4 dB | 87.6 us | 213 mV | VBG 1.2347 V, Q1 0.44 uA |
+| ff_hot | 78.6 deg | 12.3 dB | 48.0 us | 211 mV | VBG 1.2328 V, Q1 0.87 uA |
+| ss_hot | 79.6 deg | 13.9 dB | 65.1 us | 219 mV | VBG 1.2322 V, Q1 0.69 uA |
+| ff_cold | 80.5 deg | 15.0 dB | 66.3 us | 86 mV | VBG 1.2320 V, Q1 0.55 uA |
 
-Not built yet, and listed in `signoff/pending`: bias_bandgap's layout (its schematic devices add up
-to well over the plan's 4,000 um^2, mostly the input pair's 2,400 um^2 of gates, the PNP array and
-the resistors), the second macro's layout and its own blocks and macro configurations, VBG in the
-model, and the datasheet's VBG section.
+The margins, the start and the kick margin come from the run on commit 5b1d416. The VBG start is
+the worst of the release, both ramps and the four PWD pulses, with junction areas on every device.
+The kick margin is Q1's VEB at which the kick fires less Q1's VEB with the sources held off
+(`vbg_kick`). The last column is `vbg_stuck`, which leaves only the kick's rail VSSK open, after
+the 10 us ramp; it has no row, so it ran through `signoff sim` on the same commit. A supply
+step from 1.98 to 1.62 V in 10 us and back moves VBG by at most 2.9 mV (ss_cold), and VBG/VDD
+stays below 0.017 from 10 Hz to 1 MHz at every corner.
+
+The planted fault of the second product draws the PNP array 1:1. It fails the VBG row at tt in
+the run above.
+
+### Area plan
+
+The bandgap is not drawn yet. Its plan puts bias_bandgap within 8,000 um^2 and the second macro
+within 20,000 um^2. The estimates below take each group's gate or body area from
+`cells/bias_bandgap.spice` and add what its drawing needs (contacts, wells, guard rings and
+spacing); the PNP cell is the kit's, 6.7 um square.
+
+| Group | Devices | Drawn area, estimated |
+|---|---|---|
+| PNP array | 9 x 9 units: Q1 at the centre of a 7 x 7 core with the 48 units of R1's side round it, Q3 and 31 dummies on the ring | 3,640 um^2 (60.3 x 60.3 um) |
+| R1 and R2 | 54 units of 0.35/20 um and a dummy at each end, at 0.83 um pitch, R1's 8 units spread among R2's 46 | 1,000 um^2 |
+| Input pair | four 30/5 um LVT units, common centroid, in their own n-well | 850 um^2 |
+| Tail and its capacitors | 8/20 um LVT and two 10/18 um NMOS gates | 680 um^2 |
+| Branch sources and diode | three 10/8 um and one 7.5/8 um PMOS, interdigitated in one n-well | 450 um^2 |
+| Mirror load | six 5/10 um LVT NMOS | 420 um^2 |
+| Output stage, standing sink, kick, power-down | xcs, two 0.42/10 um, twelve 0.42/20 um and five small NMOS | 540 um^2 |
+| Compensation capacitor | about 7.2 pF, 60 x 60 um of MIM | over the pair, the load and the sources |
+| Total | | about 7,600 um^2 |
+
+In words: the PNP array sits at one end, with the resistor row along its lower edge. The MOS
+devices form a column beside the array, with the sources and the diode at the top next to VDD,
+the input pair in the middle with the mirror load below it, and the tail, the output stage and the
+kick at the bottom. The compensation MIM covers the middle of that column on metal3 and metal4.
+The block comes out near 80 x 95 um, so that it can stand beside the first macro's 94.1 um edge:
+125.3 + 80 um plus a channel of about 4 um gives about 19,700 um^2 for sitter_bias_vbg. The budget
+is tight on both counts; if the drawing needs room, the tail's 3 pF can move onto MIM over the
+PNP array. `signoff/pending` holds the second macro's area until it is drawn.
+
+Not built yet, and listed in `signoff/pending`: bias_bandgap's layout, the second macro's layout,
+area and its own blocks and macro configurations, VBG in the model, and the datasheet's VBG
+section.
 
 ## Model and datasheet
 
