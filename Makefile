@@ -63,8 +63,8 @@ product-decks: $(PRODUCT_DECKS)
 build/benches/sitter_bias_vbg/%.sp: benches/%.sp benches/product_decks.py
 	$(PYTHON) benches/product_decks.py $< $@
 
-# The abstract's tests read the built LEF
-test: build/layout/sitter_bias.lef
+# The abstract's tests read the built LEF, and the device-class test the extracted netlists
+test: build/layout/sitter_bias.lef build/layout/sitter_bias_wires.spice
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout wires validate product-decks

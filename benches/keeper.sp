@@ -34,7 +34,7 @@ vmf1 half_bypass esnk1 0
 * netlist's flat names (xkr1/n1 is xkr1_n1), which the sign-off does not map from the
 * schematic's at this depth, so this deck runs on the extracted bias_startup only.
 .ic v(xbypass.xstart.k1)=0 v(xbypass.xstart.k2)=0 v(xbypass.xstart.k3)=0 v(xbypass.xstart.k4)=0 v(xbypass.xstart.k5)=0 v(xbypass.xstart.k6)=0 v(xbypass.xstart.k7)=0
-.ic v(xbypass.xstart.k8)=0 v(xbypass.xstart.k9)=0
+.ic v(xbypass.xstart.k8)=0 v(xbypass.xstart.k9)=0 v(xbypass.xstart.k10)=0 v(xbypass.xstart.k11)=0 v(xbypass.xstart.k12)=0 v(xbypass.xstart.k13)=0 v(xbypass.xstart.k14)=0
 .ic v(xbypass.xstart.xkr1_n1)=0 v(xbypass.xstart.xkr1_n2)=0 v(xbypass.xstart.xkr1_n3)=0 v(xbypass.xstart.xkr1_n4)=0 v(xbypass.xstart.xkr1_n5)=0 v(xbypass.xstart.xkr1_n6)=0 v(xbypass.xstart.xkr1_n7)=0 v(xbypass.xstart.xkr1_n8)=0 v(xbypass.xstart.xkr1_n9)=0
 .ic v(xbypass.xstart.xkr2_n1)=0 v(xbypass.xstart.xkr2_n2)=0 v(xbypass.xstart.xkr2_n3)=0 v(xbypass.xstart.xkr2_n4)=0 v(xbypass.xstart.xkr2_n5)=0 v(xbypass.xstart.xkr2_n6)=0 v(xbypass.xstart.xkr2_n7)=0 v(xbypass.xstart.xkr2_n8)=0 v(xbypass.xstart.xkr2_n9)=0
 .ic v(xbypass.xstart.xkr3_n1)=0 v(xbypass.xstart.xkr3_n2)=0 v(xbypass.xstart.xkr3_n3)=0 v(xbypass.xstart.xkr3_n4)=0 v(xbypass.xstart.xkr3_n5)=0 v(xbypass.xstart.xkr3_n6)=0 v(xbypass.xstart.xkr3_n7)=0 v(xbypass.xstart.xkr3_n8)=0 v(xbypass.xstart.xkr3_n9)=0
@@ -45,6 +45,11 @@ vmf1 half_bypass esnk1 0
 .ic v(xbypass.xstart.xkr8_n1)=0 v(xbypass.xstart.xkr8_n2)=0 v(xbypass.xstart.xkr8_n3)=0 v(xbypass.xstart.xkr8_n4)=0 v(xbypass.xstart.xkr8_n5)=0 v(xbypass.xstart.xkr8_n6)=0 v(xbypass.xstart.xkr8_n7)=0 v(xbypass.xstart.xkr8_n8)=0 v(xbypass.xstart.xkr8_n9)=0
 .ic v(xbypass.xstart.xkr9_n1)=0 v(xbypass.xstart.xkr9_n2)=0 v(xbypass.xstart.xkr9_n3)=0 v(xbypass.xstart.xkr9_n4)=0 v(xbypass.xstart.xkr9_n5)=0 v(xbypass.xstart.xkr9_n6)=0 v(xbypass.xstart.xkr9_n7)=0 v(xbypass.xstart.xkr9_n8)=0 v(xbypass.xstart.xkr9_n9)=0
 .ic v(xbypass.xstart.xkr10_n1)=0 v(xbypass.xstart.xkr10_n2)=0 v(xbypass.xstart.xkr10_n3)=0 v(xbypass.xstart.xkr10_n4)=0 v(xbypass.xstart.xkr10_n5)=0 v(xbypass.xstart.xkr10_n6)=0 v(xbypass.xstart.xkr10_n7)=0 v(xbypass.xstart.xkr10_n8)=0 v(xbypass.xstart.xkr10_n9)=0
+.ic v(xbypass.xstart.xkr11_n1)=0 v(xbypass.xstart.xkr11_n2)=0 v(xbypass.xstart.xkr11_n3)=0 v(xbypass.xstart.xkr11_n4)=0 v(xbypass.xstart.xkr11_n5)=0 v(xbypass.xstart.xkr11_n6)=0 v(xbypass.xstart.xkr11_n7)=0 v(xbypass.xstart.xkr11_n8)=0 v(xbypass.xstart.xkr11_n9)=0
+.ic v(xbypass.xstart.xkr12_n1)=0 v(xbypass.xstart.xkr12_n2)=0 v(xbypass.xstart.xkr12_n3)=0 v(xbypass.xstart.xkr12_n4)=0 v(xbypass.xstart.xkr12_n5)=0 v(xbypass.xstart.xkr12_n6)=0 v(xbypass.xstart.xkr12_n7)=0 v(xbypass.xstart.xkr12_n8)=0 v(xbypass.xstart.xkr12_n9)=0
+.ic v(xbypass.xstart.xkr13_n1)=0 v(xbypass.xstart.xkr13_n2)=0 v(xbypass.xstart.xkr13_n3)=0 v(xbypass.xstart.xkr13_n4)=0 v(xbypass.xstart.xkr13_n5)=0 v(xbypass.xstart.xkr13_n6)=0 v(xbypass.xstart.xkr13_n7)=0 v(xbypass.xstart.xkr13_n8)=0 v(xbypass.xstart.xkr13_n9)=0
+.ic v(xbypass.xstart.xkr14_n1)=0 v(xbypass.xstart.xkr14_n2)=0 v(xbypass.xstart.xkr14_n3)=0 v(xbypass.xstart.xkr14_n4)=0 v(xbypass.xstart.xkr14_n5)=0 v(xbypass.xstart.xkr14_n6)=0 v(xbypass.xstart.xkr14_n7)=0 v(xbypass.xstart.xkr14_n8)=0 v(xbypass.xstart.xkr14_n9)=0
+.ic v(xbypass.xstart.xkr15_n1)=0 v(xbypass.xstart.xkr15_n2)=0 v(xbypass.xstart.xkr15_n3)=0 v(xbypass.xstart.xkr15_n4)=0 v(xbypass.xstart.xkr15_n5)=0 v(xbypass.xstart.xkr15_n6)=0 v(xbypass.xstart.xkr15_n7)=0 v(xbypass.xstart.xkr15_n8)=0 v(xbypass.xstart.xkr15_n9)=0
 
 .control
 set num_threads=1

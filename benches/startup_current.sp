@@ -42,7 +42,9 @@ set wr_singlescale
 set wr_vecnames
 save vms0#branch vms1#branch vmk0#branch vmk1#branch vmsd#branch vmss#branch
 save vmu0#branch vmu1#branch vmv0#branch vmv1#branch vmud#branch vmus#branch
-tran 50n 190u 0 200n
+* Both cases are read 1.99 to 2 ms after their event. After the power-up the keeper stack
+* draws its channel charge from VDD for about a millisecond, and only then has the block settled.
+tran 50n 2020u 0 200n
 
 let isrc0 = -i(vms0)
 let isrc1 = -i(vms1)

@@ -1,17 +1,17 @@
 * bias_startup: kick on PCORE and VCASP, shut off from NBIAS, with coupling cap and keeper
 
-* ten keeper devices in series, thick oxide; L = 20 um is the last model bin
+* ten keeper devices in series, high threshold; L = 20 um is the last model bin
 .subckt bias_keeper_row TOP BOT G VDD
-xk1 n1 G TOP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ a third of the thin oxide's channel charge per um2
-xk2 n2 G n1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk3 n3 G n2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk4 n4 G n3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk5 n5 G n4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk6 n6 G n5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk7 n7 G n6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk8 n8 G n7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk9 n9 G n8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xk10 BOT G n9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk1 n1 G TOP VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ w = 0.42 has no working ss model at l = 20
+xk2 n2 G n1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk3 n3 G n2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk4 n4 G n3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk5 n5 G n4 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk6 n6 G n5 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk7 n7 G n6 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk8 n8 G n7 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk9 n9 G n8 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xk10 BOT G n9 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 .ends bias_keeper_row
 
 .subckt bias_startup VDD VSS PWDD PWDBD PCORE VCASP NBIAS
@@ -35,13 +35,14 @@ xme2 nk2 PWDBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58
 * coupling from the PWD release and fast VDD ramps; top plate on CTRL
 xcc CTRL PWDBD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, about 60% of the PWDBD edge against CTRL's own 20 fF
 
-* keeper, 100 x 20 um long, gates on VSS
+* keeper, 150 x 20 um long, gates on VSS
 * A gate on VSS cannot be pulled along a supply ramp, so the keeper is as strong with the loop
 * dead as running. Its speed from a dead loop comes from the small CTRL capacitance, and it is
-* never cut off, so the stack stays charged through power-down. After a power-up the stack's
-* channel charge comes from VDD, and thick oxide keeps that charge small enough to be refilled
-* well before the start-up current is read.
-xkr1 VDD k1 VSS VDD bias_keeper_row $ 1.3 nA at ss cold fires the kick in 27 us; the block takes 5.2 nA at ff cold
+* never cut off, so the stack stays charged through power-down. The high threshold gives the
+* least current for the length that fits the block. After a power-up from 0 V the stack draws
+* its channel charge from VDD for about a millisecond, which adds to the start-up current until
+* then.
+xkr1 VDD k1 VSS VDD bias_keeper_row $ 1.5 nA at ss cold; 6.7 nA at ff hot, with the bandgap's kick under 10 nA
 xkr2 k1 k2 VSS VDD bias_keeper_row
 xkr3 k2 k3 VSS VDD bias_keeper_row
 xkr4 k3 k4 VSS VDD bias_keeper_row
@@ -50,7 +51,12 @@ xkr6 k5 k6 VSS VDD bias_keeper_row
 xkr7 k6 k7 VSS VDD bias_keeper_row
 xkr8 k7 k8 VSS VDD bias_keeper_row
 xkr9 k8 k9 VSS VDD bias_keeper_row
-xkr10 k9 CTRL VSS VDD bias_keeper_row
+xkr10 k9 k10 VSS VDD bias_keeper_row
+xkr11 k10 k11 VSS VDD bias_keeper_row
+xkr12 k11 k12 VSS VDD bias_keeper_row
+xkr13 k12 k13 VSS VDD bias_keeper_row
+xkr14 k13 k14 VSS VDD bias_keeper_row
+xkr15 k14 CTRL VSS VDD bias_keeper_row
 
 * bypass from the first row to CTRL while the stack charges
 * A stack that is not charged yet passes no current to CTRL for hundreds of microseconds. k1

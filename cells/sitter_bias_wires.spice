@@ -16,7 +16,7 @@ cvdd_pwdbd PWDBD VDD 1.6f
 
 * to VSS
 cvss_pcore PCORE VSS 3.1f
-cvss_nbias NBIAS VSS 2.4f
+cvss_nbias NBIAS VSS 2.5f
 cvss_vcasp VCASP VSS 3.4f
 cvss_vcasn VCASN VSS 4.1f
 cvss_pbias PBIAS VSS 6.3f

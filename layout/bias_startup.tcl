@@ -1,4 +1,4 @@
-# Start-up: thick-oxide keeper serpentine, kick and reset devices, coupling capacitor on CTRL
+# Start-up: high-threshold keeper serpentine, kick and reset devices, coupling capacitor on CTRL
 load bias_startup
 
 # NMOS with guard 0, placed by the left end and top of its diffusion
@@ -18,21 +18,21 @@ proc bias_startup_nmos {name w l gate_side left top} {
 
 proc bias_startup_draw {} {
     set columns 5
-    set rows 20
+    set rows 30
     set x_pitch 20.29
-    set y_pitch 1.1
-    set x0 11.25
-    set y0 1.9
+    set y_pitch 0.8
+    set x0 11.11
+    set y0 1.2
     set x_last [expr {$x0 + ($columns - 1) * $x_pitch}]
     set y_last [expr {$y0 + ($rows - 1) * $y_pitch}]
     set c0 104.9
     set width [expr {$c0 + 7.255}]
     set height 26.7
 
-    # Keeper: thick-oxide 20 um devices abutted into rows, neighbours share their source and drain
+    # Keeper: 20 um devices abutted into rows, neighbours share their source and drain
     # Only the top row has gate contacts, which move its diffusion 0.18 um below the cell
     # origin; poly between the rows ties every gate to them.
-    set keeper_device sky130_fd_pr__pfet_g5v0d10v5
+    set keeper_device sky130_fd_pr__pfet_01v8_hvt
     set inner ""
     set contacted ""
     for {set r 0} {$r < $rows} {incr r} {
@@ -74,13 +74,8 @@ proc bias_startup_draw {} {
     paint_box metal1 [expr {$x0 - 9.98}] $gate_low [expr {$x0 - 9.6}] $height
 
     # Keeper well and n-tap ring on the VDD rail
-    # The well starts 0.7 um up, so that in the macro it keeps 2 um from the core's thin-oxide well
-    # below (nwell.8); it encloses the thick-oxide tap and diffusion by 0.33 um.
-    set well_right [expr {$x_last + 11.17}]
-    set well_top [expr {$y_last + 1.635}]
-    paint_box nwell 0.07 0.7 $well_right $well_top
-    tap_ring mvnsubdiff mvnsubdiffcont 0.4 1.03 [expr {$well_right - 0.33}] [expr {$well_top - 0.33}] {bottom}
-    paint_box metal1 0 0.5 [expr {$well_right - 0.33}] 1.0
+    paint_box nwell 0.07 0.07 [expr {$x_last + 11.04}] [expr {$y_last + 1.485}]
+    tap_ring nsubdiff nsubdiffcont 0.25 0.25 [expr {$x_last + 10.86}] [expr {$y_last + 1.305}] {bottom}
 
     # Threshold device and reset, drains on CTRL in the middle
     bias_startup_nmos xmt 1 4 top $c0 25.4
@@ -117,15 +112,12 @@ proc bias_startup_draw {} {
     place_device xcc sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cx $cy
 
     # Bypass from the first row (k1) to CTRL, gate on the second (k2), in its own well on VDD
-    # Thin oxide may not sit in the keeper's thick-oxide well (diff/tap.21), and the two wells
-    # keep 2 um apart (nwell.8). The bypass's own well reaches 1.48 um either side of it, so it
-    # stands 3.52 um right of the keeper's well, its diffusion level with k1.
-    set k1_y [expr {$y0 + 1.5 * $y_pitch}]
-    set k2_y [expr {$y0 + 3.5 * $y_pitch}]
-    set bx [expr {$well_right + 3.52}]
-    set by [expr {$k1_y + 0.2}]
+    set bx [expr {$c0 + 1.6}]
+    set by 2.6
     place_device xkf sky130_fd_pr__pfet_01v8 {w 0.5 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100} $bx $by
     paint_box metal1 [expr {$bx - 1.0}] 0.3 [expr {$bx + 1.0}] [expr {$by - 0.85}]
+    set k1_y [expr {$y0 + 1.5 * $y_pitch}]
+    set k2_y [expr {$y0 + 3.5 * $y_pitch}]
     paint_box metal1 [expr {$x_last + 10.03}] [expr {$k1_y - 0.15}] [expr {$bx - 0.53}] [expr {$k1_y + 0.15}]
     paint_box metal1 [expr {$x_last + 10.03}] [expr {$k2_y - 0.15}] [expr {$bx + 0.3}] [expr {$k2_y + 0.15}]
     paint_box metal1 [expr {$bx - 0.3}] [expr {$by + 0.275}] [expr {$bx + 0.3}] [expr {$k2_y + 0.15}]
