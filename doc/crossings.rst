@@ -10,8 +10,8 @@ there, and neither is a supply ramp slower than 1 ms.
 These crossings were run once, outside CI, by ``make crossings``, which runs
 ``signoff run crossings/sitter_bias_crossings.toml --only spec`` on the drawn and extracted
 blocks with the wire loads of the macro's extraction, with Gear integration and without mismatch.
-The last run was on commit 2ae9cd9, after the keeper became a thick-oxide stack and the
-start-up current gained its power-up case. The verdict was SIGNOFF PARTIAL, as expected when only the spec group runs, and all seven
+The last run was on commit 3796857, after the keeper became a stack of ``pfet_01v8_hvt`` and the
+start-up current came to be read 2 ms after each event. The verdict was SIGNOFF PARTIAL, as expected when only the spec group runs, and all seven
 rows were met.
 
 Each block was judged on its shortest benches against the limits of the specification's rows:
@@ -69,15 +69,15 @@ start-up current is the larger of its two cases, after the PWD release and after
      - 1.218 uA
      - 0.826 uA
    * - ``startup_current`` (at most 10 nA)
-     - 4.01 nA
-     - 2.78 nA
-     - 2.71 nA
-     - 3.47 nA
+     - 4.48 nA
+     - 3.14 nA
+     - 2.87 nA
+     - 3.82 nA
    * - ``keeper_start`` (at most 100 us)
-     - 69.6 us
-     - 48.1 us
-     - 49.5 us
-     - 71.3 us
+     - 67.0 us
+     - 44.8 us
+     - 46.3 us
+     - 69.0 us
    * - ``noise`` (at most 2 pA/rtHz)
      - 0.79 pA/rtHz
      - 1.25 pA/rtHz
@@ -90,7 +90,7 @@ start-up current is the larger of its two cases, after the PWD release and after
      - 1.02 %/V
 
 The slowest starts are those with high-resistance passives on fast transistors, both from the PWD
-release (58.9 us) and from the keeper (71.3 us).
+release (58.9 us) and from the keeper (69.0 us).
 
 The 10 ms ramp (``crossings/ramp_10ms.sp``) is the 1 ms ramp bench with a ramp ten times slower,
 run to 163 us after the ramp's end, at the five sign-off corners. At every corner the outputs were

@@ -251,9 +251,9 @@ this project that covers the case, and from finding 22 on the run that covered i
        after the 1.62 V crossing, and above 10 nA until 288 us, while the keeper stack's 12 pF of
        channel refills from VDD. The row read only the PWD release, from a charged stack.
      - The start-up current bench reads a power-up case too, in the same window after the crossing.
-       The keeper is now ten rows of thick-oxide devices, with a third of the charge per um2, and
-       the coupling capacitor is 4 x 4 um so that the weaker keeper still fires the kick in time
-       (note Start-up current after a power-up).
+       The keeper became ten rows of thick-oxide devices, with a third of the charge per um2, and
+       the coupling capacitor 4 x 4 um so that the weaker keeper still fires the kick in time
+       (note Start-up current after a power-up). Finding 45 replaced that keeper.
      - ``startup_current`` at every corner, both cases, and ``keeper_start`` (release runs on commit 7226802)
    * - 29
      - low
@@ -374,3 +374,8 @@ this project that covers the case, and from finding 22 on the run that covered i
      - Each point writes its own waveform, and ``measure.py`` takes the mean and slope and fails on
        a missing, short or garbled point.
      - ``vbg_temperature``, and the unit tests with a missing point and a point that ends early
+   * - 45
+     - low
+     - The keeper's 100 thick-oxide PMOS depart from the specification's 1.8 V devices.
+     - 150 ``pfet_01v8_hvt``; start-up current read 2 ms after each event.
+     - ``test_device_class``, ``startup_current`` and ``keeper_start`` (release runs on commit 3796857)

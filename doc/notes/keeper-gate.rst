@@ -72,5 +72,5 @@ started by the keeper alone, and the keeper row covers that case with the stack 
 the stack not charged yet (note Keeper too slow while its stack is not charged).
 
 The 14 rows of thin-oxide devices were later replaced by ten rows of thick oxide and the coupling
-capacitor by a 4 x 4 um one (note Start-up current after a power-up), which holds the gates on VSS
-and the reasoning above.
+capacitor by a 4 x 4 um one (note Start-up current after a power-up), and the thick oxide then by
+fifteen rows of ``pfet_01v8_hvt``. Both keep the gates on VSS and the reasoning above.

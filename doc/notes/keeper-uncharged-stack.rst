@@ -120,4 +120,6 @@ schematic's names at that depth. The deck therefore runs on the extracted bias_s
 The stack was later changed to ten rows of thick-oxide devices, with a 4 x 4 um coupling
 capacitor, to cut the charge it draws after a power-up (note Start-up current after a power-up).
 The bypass stays, and in the sign-off run of commit d3fbbb2 its case took 63.8 us at ss_cold against
-88.6 us for the keeper with its stack charged.
+88.6 us for the keeper with its stack charged. The thick oxide departed from the specification's
+1.8 V devices, and the stack is now fifteen rows of ``pfet_01v8_hvt`` (records of the attempts
+at a keeper of 1.8 V devices).

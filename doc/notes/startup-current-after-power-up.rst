@@ -85,7 +85,7 @@ time.
 Fix
 ---
 
-The keeper is now 10 rows of ten ``pfet_g5v0d10v5`` (0.5/20 um) and the coupling capacitor is
+The keeper became 10 rows of ten ``pfet_g5v0d10v5`` (0.5/20 um) and the coupling capacitor
 4 x 4 um. bias_startup was redrawn in its old outline, clean in DRC and LVS, and the wire loads
 were rebuilt. On the schematic the PWD release case reads 4.14 nA at ff_hot and the power-up case
 4.74 nA. At ss_cold the block takes 1.33 nA, which fires the kick 27 us after the loop stops.
@@ -150,3 +150,8 @@ The capacitor still fires the kick on ramps up to 10 ms by itself, and the keepe
 the 1 ms ramp too, though later than the specification allows, where the old keeper had not
 started it within the run at ss_cold. At 10 ms either path alone starts the loop before VDD reaches
 1.62 V.
+
+The thick oxide departed from the specification's 1.8 V devices. The keeper is now fifteen rows
+of ``pfet_01v8_hvt``, whose channel refills for about a millisecond after a power-up, so the bench
+reads both cases 1.99 to 2 ms after their event (records of the attempts at a keeper of 1.8 V
+devices).

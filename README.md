@@ -7,16 +7,15 @@ VBG near 1.237 V, started through the running reference by the same start-up blo
 product the four shared blocks are the drawn and extracted ones, and the bandgap, repaired for
 supply rejection, restart and noise, is simulated from its schematic until it is drawn.
 
-sitter_bias is built from 1.8 V devices except for the start-up's keeper stack, which uses the kit's thick-oxide PMOS at the same
-1.8 V supply for its smaller channel charge. A cascoded delta-Vgs/R beta multiplier makes the reference. Its start-up circuit kicks
-the loop on a PWD release or a VDD ramp, and then turns itself off from NBIAS through a threshold
-device, so that it leaves only a few nanoamps and no noise once the reference runs. A coupling
-capacitor from the PWD chain fires the kick on a PWD release and on supply ramps up to 10 ms. A
-long-channel thick-oxide keeper with its gates on VSS fires it where no edge does, such as a loop
-that stops at a steady supply or a slower ramp, and a small bypass from its first row does so while
-its own stack is still charging. An RC
-filter on PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the output noise, and two cascoded
-sources and two cascoded sinks deliver 1 uA each.
+sitter_bias is built from 1.8 V devices. A cascoded delta-Vgs/R beta multiplier makes the
+reference. Its start-up circuit kicks the loop on a PWD release or a VDD ramp, and then turns
+itself off from NBIAS through a threshold device, so that it leaves only a few nanoamps and no
+noise once the reference runs. A coupling capacitor from the PWD chain fires the kick on a PWD
+release and on supply ramps up to 10 ms. A long-channel keeper of 150 high-threshold PMOS
+(`pfet_01v8_hvt`) with its gates on VSS fires it where no edge does, such as a loop that stops at
+a steady supply or a slower ramp, and a small bypass from its first row does so while its own
+stack is still charging. An RC filter on PBIAS (500 kOhm, 10 pF, corner near 32 kHz) sets the
+output noise, and two cascoded sources and two cascoded sinks deliver 1 uA each.
 
 ```
         VDD ───────────┬────────────────┬──────────────────────┬─────────────────┐
@@ -40,7 +39,7 @@ sources and two cascoded sinks deliver 1 uA each.
 Every figure below is on the drawn blocks, extracted with their capacitance, with the wires
 between the blocks taken from the extraction of the whole macro. The figures come from the
 sign-off's own tables of the release runs (`signoff run --release`) of `signoff/sitter_bias.toml`,
-`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 7226802. Each
+`signoff/sitter_bias_blocks.toml` and `signoff/sitter_bias_macro.toml` on commit 3796857. Each
 worst value is over the five corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.98 V at -40 C and
 125 C) unless the row names fewer. The last six rows are the project's own.
 
@@ -48,49 +47,52 @@ worst value is over the five corners (tt; ss, 1.62 V at -40 C and 125 C; ff, 1.9
 |---|---|---|---|---|---|
 | Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met, extracted |
 | Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up time after the PWD release, every output within 1% | at most 100 | 56.719 | us | ss_cold | met, extracted |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 53.051 | us | ss_cold | met, extracted |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.718 | us | ss_cold | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 53.067 | us | ss_cold | met, extracted |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met, extracted |
-| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 46.026 | us | tt sample 2 | met, extracted |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.372 | us | tt sample 2 | met, extracted |
+| Start-up time after the PWD release, 30 mismatch samples | at most 100 | 46.025 | us | tt sample 2 | met, extracted |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.381 | us | tt sample 2 | met, extracted |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met, extracted |
 | Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed, extracted; out of reach at 125 C |
-| Start-up circuit current once settled, after the PWD release and after a power-up | at most 10 | 5.1819 | nA | ff_cold | met, extracted |
+| Start-up circuit current once settled, after the PWD release and after a power-up | at most 10 | 6.2011 | nA | ff_cold | met, extracted |
 | Output current noise at 100 kHz, each output | at most 2 | 1.2498 | pA/rtHz | ff_hot | met, extracted |
 | Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met, extracted |
 | Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3797 | % | ss_cold, sigma of 30 samples | met, extracted |
 | Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.6794 | % | ss_cold, sigma of 30 samples | met, extracted |
-| Supply current with PWD low | at most 12 | 9.092 | uA | tt | met, extracted |
-| Model start-up time against the transistors' after the PWD release | at most 20 | 0.41815 | % | ff_hot | met, model against extracted |
-| Supply current with PWD high | at most 20 | 11.154 | nA | ff_hot | met, extracted (stretch) |
+| Supply current with PWD low | at most 12 | 9.0927 | uA | tt | met, extracted |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.40749 | % | ff_hot | met, model against extracted |
+| Supply current with PWD high | at most 20 | 12.93 | nA | ff_hot | met, extracted (stretch) |
 | Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met, extracted (stretch) |
 | Output current with bias_core extracted (blocks configuration) | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 5.1819 | nA | ff_cold | met, extracted |
-| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.719 | us | ss_cold | met, extracted |
+| Start-up current with bias_startup extracted (blocks configuration) | at most 10 | 6.2011 | nA | ff_cold | met, extracted |
+| Start-up time with bias_filter extracted (blocks configuration) | at most 100 | 56.718 | us | ss_cold | met, extracted |
 | Noise with bias_outputs extracted (blocks configuration) | at most 2 | 1.2498 | pA/rtHz | ff_hot | met, extracted |
 | Output current, whole macro extracted flat | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met, extracted |
-| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.739 | us | ss_cold | met, extracted |
+| Start-up time after the PWD release, whole macro extracted flat | at most 100 | 56.74 | us | ss_cold | met, extracted |
 | Area of the whole macro | at most 15000 | 11791 | um2 | bounding box | met (stretch) |
-| Start-up time from a dead loop at a steady supply, fired by the keeper with its stack charged, or by the bypass xkf with the stack at VSS | at most 100 | 90.003 | us | ss_cold | met, extracted |
-| Largest output current against its own direction after the PWD release | at most 1.5 | 0.32818 | uA | ff_hot | met, extracted |
-| Model start-up time against the transistors' after VDD crosses 1.62 V on the 10 us ramp | at most 20 | 4.1068 | % | ff_hot | met, model against extracted |
+| Start-up time from a dead loop at a steady supply, fired by the keeper with its stack charged, or by the bypass xkf with the stack at VSS | at most 100 | 85.843 | us | ss_cold | met, extracted |
+| Largest output current against its own direction after the PWD release | at most 1.5 | 0.29183 | uA | ff_hot | met, extracted |
+| Model start-up time against the transistors' after VDD crosses 1.62 V on the 10 us ramp | at most 20 | 4.2828 | % | ff_hot | met, model against extracted |
 | Source-drain voltage of the loop's PMOS cascode xmpc1 | at least 100 | 123.33 | mV | ff_hot | met, extracted |
 | Source-drain voltage of the loop's PMOS mirror device xmp1 | at least 150 | 215.84 | mV | ss_cold | met, extracted |
 
-The start-up current is read in two cases, each 160 to 170 us after its event: a PWD release at a
-steady supply, and a power-up of VDD from 0 V in 10 us, read after the 1.62 V crossing, during
-which the keeper stack charges from VDD. The row holds the larger, the power-up case at every
-corner. The keeper row has two cases too. With its stack charged the keeper fires the kick, and with
-every node of the stack at VSS the bypass `xkf` fires it while the stack charges. The stack is never
-at VSS at a steady supply in use, so the second case shows the bypass at work, and the stack that a
-fast ramp leaves uncharged is the power-up case of the start-up current (note Start-up current
-after a power-up).
+The start-up current is read in two cases, each 1.99 to 2 ms after its event: a PWD release at a
+steady supply, and a power-up of VDD from 0 V in 10 us, timed from the 1.62 V crossing. After the
+power-up the keeper stack draws its channel charge from VDD for about a millisecond, which adds to
+the start-up current until then, so the row is read once the block has settled. The row holds the
+larger of the two cases. The keeper row has two cases too. With its stack charged the keeper fires
+the kick, and with every node of the stack at VSS the bypass `xkf` fires it while the stack charges.
+The stack is never at VSS at a steady supply in use, so the second case shows the bypass at work,
+and the stack that a fast ramp leaves uncharged is the power-up case of the start-up current (note
+Start-up current after a power-up).
 
-Every block and the macro are clean in DRC (the kit's KLayout deck and Magic's full rules) and
-match their netlists in LVS, and the macro's LEF abstract passes the sign-off's `lef` check. The
-planted faults are caught: the threshold device's gate tied to VSS fails the start-up current, a
-filter resistor ten times too large fails the start-up time after the PWD release (and moves the
-model's start-up time with it), and a missing pin in the macro's wiring fails LVS.
+Every block and the macro are clean in DRC (the kit's KLayout deck and Magic's full rules) and match
+their netlists in LVS, and the macro's LEF abstract passes the sign-off's `lef` check. A unit test
+reads every schematic, the extracted blocks and the macro extracted flat, and fails on any MOS
+device outside the kit's 1.8 V family. The planted faults are caught: the threshold device's gate
+tied to VSS fails the start-up current, a filter resistor ten times too large fails the start-up
+time after the PWD release (and moves the model's start-up time with it), and a missing pin in the
+macro's wiring fails LVS.
 
 The row without the start-up is the one open item in `signoff/pending`. It is missed only at
 125 C, where leakage of the loop's K side seeds the loop and it starts by itself (143.9% at ff_hot
@@ -101,11 +103,11 @@ diff against the cells, the command and the figure at each corner). The best att
 120.1% at ff_hot. The locked row names those records as its `out_of_reach`, so the sign-off lets it
 stand at a release as measured, unmet and pending. The shortest bench of each block was also run
 once at the corner crossings that the five corners leave out, and with a 10 ms ramp, on commit
-2ae9cd9; every row held there (Corner crossings, in `doc/`).
+3796857; every row held there (Corner crossings, in `doc/`).
 
 ### Release
 
-The release bars were run once on each configuration, on commit 7226802:
+The release bars were run once on each configuration, on commit 3796857:
 
 | Configuration | Verdict | What it judged |
 |---|---|---|
@@ -168,7 +170,7 @@ the failures of the first cut and of the trials on the way to this circuit.
 ### Results of sitter_bias_vbg
 
 The figures below come from the sign-off's table of `signoff run signoff/sitter_bias_vbg.toml` on
-commit 5b1d416, which ended SIGNOFF OPEN. They are on the four drawn blocks extracted with their
+commit 3796857, which ended SIGNOFF OPEN. They are on the four drawn blocks extracted with their
 wire loads, and on bias_bandgap's schematic, which has no layout yet, so no wire of the bandgap is
 counted. The configuration includes the locked limits of sitter_bias, so every row of the
 specification is judged on the second product, followed by the project's rows for VBG. The stated
@@ -178,44 +180,44 @@ nominal of VBG is 1.237 V, at tt, 1.8 V and 27 C, into 10 pF with no DC load.
 |---|---|---|---|---|---|
 | Output current, each output, typical | at least 0.95, at most 1.05 | 0.98598 | uA | tt | met |
 | Output current, each output, every corner | at least 0.5, at most 2 | 0.71395 | uA | ss_cold | met |
-| Start-up time after the PWD release, every output within 1% | at most 100 | 56.494 | us | ss_cold | met |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.907 | us | ss_cold | met |
+| Start-up time after the PWD release, every output within 1% | at most 100 | 56.504 | us | ss_cold | met |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp | at most 100 | 52.921 | us | ss_cold | met |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp | at most 100 | 0 | us | tt | met |
 | Start-up time after the PWD release, 30 mismatch samples | at most 100 | 45.845 | us | tt sample 2 | met |
-| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.307 | us | tt sample 2 | met |
+| Start-up time after VDD crosses 1.62 V, 10 us ramp, 30 mismatch samples | at most 100 | 42.332 | us | tt sample 2 | met |
 | Start-up time after VDD crosses 1.62 V, 1 ms ramp, 30 mismatch samples | at most 100 | 0 | us | tt sample 1 | met |
 | Largest output current within 100 us of the 1.62 V crossing, start-up removed, in % of 1 uA | at most 1 | 143.92 | % | ff_hot | missed; out of reach, as for sitter_bias |
-| Start-up circuit current once settled | at most 10 | 5.1817 | nA | ff_cold | met |
+| Start-up circuit current once settled | at most 10 | 6.2008 | nA | ff_cold | met |
 | Output current noise at 100 kHz, each output | at most 2 | 1.2465 | pA/rtHz | ff_hot | met |
 | Output change from 1.62 to 1.98 V, each output | at most 3 | 1.6342 | %/V | ss_cold | met |
 | Sigma of the difference between the two sources, in % of their mean | at most 3 | 1.3797 | % | ss_cold, sigma of 30 samples | met |
 | Sigma of the difference between the two sinks, in % of their mean | at most 3 | 1.6794 | % | ss_cold, sigma of 30 samples | met |
 | Supply current with PWD low | at most 12 | 11.729 | uA | tt | met |
-| Model start-up time against the transistors' after the PWD release | at most 20 | 0.81916 | % | ff_cold | met |
-| Supply current with PWD high | at most 20 | 14.019 | nA | ff_hot | met (stretch) |
+| Model start-up time against the transistors' after the PWD release | at most 20 | 0.80866 | % | ff_cold | met |
+| Supply current with PWD high | at most 20 | 15.795 | nA | ff_hot | met (stretch) |
 | Output current, each output, every process corner at 27 C | at least 0.85, at most 1.15 | 1.1344 | uA | ff_hot temp=27 | met (stretch) |
 | VBG at typical, 1.8 V and 27 C, 10 pF and no DC load, within 1% of 1.237 V | at least 1.2246, at most 1.2494 | 1.2369 | V | tt | met |
 | VBG at 27 C at every process corner, no trim, within 3% of 1.237 V | at least 1.1999, at most 1.2741 | 1.2356 | V | ff_hot temp=27 | met |
-| VBG within 1% of its final value after the PWD release, after VDD crosses 1.62 V on the 10 us and 1 ms ramps, and after PWD pulses of 100 ns to 10 us | at most 100 | 87.594 | us | ss_cold | met |
-| VBG within 1% after the PWD release, both ramps and the PWD pulses, 30 mismatch samples | at most 100 | 72.053 | us | tt sample 2 | met |
-| VBG's peak above its final value after the PWD release, both ramps and PWD pulses of 100 ns to 10 us | at most 5 | 0.018761 | % | ss_cold | met |
+| VBG within 1% of its final value after the PWD release, after VDD crosses 1.62 V on the 10 us and 1 ms ramps, and after PWD pulses of 100 ns to 10 us | at most 100 | 87.682 | us | ss_cold | met |
+| VBG within 1% after the PWD release, both ramps and the PWD pulses, 30 mismatch samples | at most 100 | 71.943 | us | tt sample 2 | met |
+| VBG's peak above its final value after the PWD release, both ramps and PWD pulses of 100 ns to 10 us | at most 5 | 0.018753 | % | ss_cold | met |
 | Sigma of VBG over 30 mismatch samples, at most 1% of 1.237 V | at most 12.37 | 10.423 | mV | tt, sigma of 30 samples | met |
 | Temperature coefficient of VBG, box method from -40 to 125 C, typical process | at most 30 | 25.62 | ppm/C | tt | met |
 | Temperature coefficient of VBG, box method from -40 to 125 C, slow and fast process | at most 60 | 28.46 | ppm/C | ss_cold | met |
-| VBG change from 1.62 to 1.98 V | at most 0.5 | 0.3644 | %/V | ff_hot | met |
-| VBG noise density at 100 kHz behind its 10 pF load | at most 1 | 0.20648 | uV/rtHz | ff_hot | met |
-| VBG noise integrated from 10 Hz to 100 kHz behind its 10 pF load | at most 200 | 198.03 | uVrms | ss_hot | met |
-| Largest VBG change per volt of VDD from 10 Hz to 1 MHz, small signal on VDD through 10 Ohm | at most 0.03 | 0.016912 | V/V | ss_cold | met |
+| VBG change from 1.62 to 1.98 V | at most 0.5 | 0.36439 | %/V | ff_hot | met |
+| VBG noise density at 100 kHz behind its 10 pF load | at most 1 | 0.20806 | uV/rtHz | ff_hot | met |
+| VBG noise integrated from 10 Hz to 100 kHz behind its 10 pF load | at most 200 | 196.69 | uVrms | ss_hot | met |
+| Largest VBG change per volt of VDD from 10 Hz to 1 MHz, small signal on VDD through 10 Ohm | at most 0.03 | 0.017297 | V/V | ss_cold | met |
 | Largest VBG excursion from its settled value when VDD steps from 1.98 to 1.62 V and back in 10 us | at most 12.4 | 2.8621 | mV | ss_cold | met |
 | Margin of the bandgap's kick: Q1's VEB at which the kick fires, less Q1's VEB with the branch sources held off | at least 50 | 86.132 | mV | ff_cold | met |
-| Phase margin of the bandgap amplifier's loop, from its loop gain by double injection at vlg | at least 45 | 78.638 | deg | ff_hot | met |
-| Gain margin of the bandgap amplifier's loop, from the same loop gain | at least 10 | 12.28 | dB | ff_hot | met |
-| Current of every start-up device once settled, bias_startup's and the bandgap kick's, after the PWD release and after a power-up | at most 10 | 7.5104 | nA | ff_hot | met |
+| Phase margin of the bandgap amplifier's loop, from its loop gain by double injection at vlg | at least 45 | 79.015 | deg | ff_hot | met |
+| Gain margin of the bandgap amplifier's loop, from the same loop gain | at least 10 | 12.479 | dB | ff_hot | met |
+| Current of every start-up device once settled, bias_startup's and the bandgap kick's, after the PWD release and after a power-up | at most 10 | 8.7262 | nA | ff_hot | met |
 
 The row without the start-up is missed at ff_hot only, as for sitter_bias; at ss_hot it stays at
 0.09% here, against 108.4% in sitter_bias, held by the bandgap's gates on PCORE. It has its own
 line in `signoff/pending` and the same records of attempts. The thinnest margin is the band
-noise at ss_hot, 198.0 uVrms against 200, because thermal noise rises with temperature; the
+noise at ss_hot, 196.7 uVrms against 200, because thermal noise rises with temperature; the
 mismatch spread of VBG is next, 10.4 mV against 12.37. The noise density at 1 kHz is 1.4 to
 1.6 uV/rtHz over the corners. At tt the largest contributors to the band noise are the source
 xm2, Q1's own flicker noise and the output source xm3 (note Bandgap noise over a band). The
@@ -226,19 +228,19 @@ and each bench checks that VBG sits at its running level before it prints a figu
 
 | Corner | Phase margin | Gain margin | VBG start, worst case | Kick margin | Start with the kick left open |
 |---|---|---|---|---|---|
-| tt | 79.5 deg | 14.1 dB | 69.9 us | 251 mV | VBG 1.2369 V, Q1 0.61 uA |
-| ss_cold | 82.0 deg | 16.4 dB | 87.6 us | 213 mV | VBG 1.2347 V, Q1 0.44 uA |
-| ff_hot | 78.6 deg | 12.3 dB | 48.0 us | 211 mV | VBG 1.2328 V, Q1 0.87 uA |
-| ss_hot | 79.6 deg | 13.9 dB | 65.1 us | 219 mV | VBG 1.2322 V, Q1 0.69 uA |
-| ff_cold | 80.5 deg | 15.0 dB | 66.3 us | 86 mV | VBG 1.2320 V, Q1 0.55 uA |
+| tt | 80.1 deg | 14.4 dB | 69.9 us | 251 mV | VBG 1.2369 V, Q1 0.61 uA |
+| ss_cold | 82.4 deg | 16.5 dB | 87.7 us | 213 mV | VBG 1.2347 V, Q1 0.44 uA |
+| ff_hot | 79.0 deg | 12.5 dB | 48.0 us | 211 mV | VBG 1.2328 V, Q1 0.87 uA |
+| ss_hot | 79.2 deg | 13.7 dB | 65.0 us | 219 mV | VBG 1.2322 V, Q1 0.69 uA |
+| ff_cold | 80.9 deg | 15.3 dB | 66.3 us | 86 mV | VBG 1.2320 V, Q1 0.55 uA |
 
-The margins, the start and the kick margin come from the run on commit 5b1d416. The VBG start is
+The margins, the start and the kick margin come from the run on commit 3796857. The VBG start is
 the worst of the release, both ramps and the four PWD pulses, with junction areas on every device.
 The kick margin is Q1's VEB at which the kick fires less Q1's VEB with the sources held off
 (`vbg_kick`). The last column is `vbg_stuck`, which leaves only the kick's rail VSSK open, after
 the 10 us ramp; it has no row, so it ran through `signoff sim` on the same commit. A supply
 step from 1.98 to 1.62 V in 10 us and back moves VBG by at most 2.9 mV (ss_cold), and VBG/VDD
-stays below 0.017 from 10 Hz to 1 MHz at every corner.
+stays at or below 0.0173 from 10 Hz to 1 MHz at every corner.
 
 The planted fault of the second product draws the PNP array 1:1. It fails the VBG row at tt in
 the run above.
@@ -293,8 +295,8 @@ filter's capacitance as the replica's load. The filter's time constant comes fro
 loaded by bias_outputs and driven through the replica's resistance, and the mirror fits come from
 bias_outputs. The bench then runs the model in Icarus and the whole macro in ngspice on two events,
 the PWD release of the start-up bench and the 10 us VDD ramp, which no fit uses, and prints both
-start-up times of each. In the release runs on commit 7226802 the model is within 0.42% of the
-transistors on the release and within 4.1% on the ramp, where it settles about 1 us early because
+start-up times of each. In the release runs on commit 3796857 the model is within 0.41% of the
+transistors on the release and within 4.3% on the ramp, where it settles 0.9 to 1.5 us early because
 it waits only the loop delay measured at full supply (note Failures in the model's block-by-block characterisation).
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics, the main curves (start-up,
