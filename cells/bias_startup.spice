@@ -42,7 +42,7 @@ xcc CTRL PWDBD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, about 60% of the PWDB
 * least current for the length that fits the block. After a power-up from 0 V the stack draws
 * its channel charge from VDD for about a millisecond, which adds to the start-up current until
 * then.
-xkr1 VDD k1 VSS VDD bias_keeper_row $ 1.5 nA at ss cold; 6.7 nA at ff hot, with the bandgap's kick under 10 nA
+xkr1 VDD k1 VSS VDD bias_keeper_row $ 1.5 nA at ss cold; 6.7 nA at ff hot on the schematic, under 10 nA with the bandgap's kick
 xkr2 k1 k2 VSS VDD bias_keeper_row
 xkr3 k2 k3 VSS VDD bias_keeper_row
 xkr4 k3 k4 VSS VDD bias_keeper_row

@@ -121,26 +121,13 @@ def test_thick_and_high_voltage_devices_found():
 
 # Inputs that must fail
 
-def test_unknown_model_fails():
-    with pytest.raises(NetlistError, match="unknown model"):
-        departures([CASES / "unknown_model.spice"])
-
-
-def test_instance_without_model_fails():
-    with pytest.raises(NetlistError, match="no nodes and model"):
-        departures([CASES / "no_model.spice"])
-
-
-def test_unknown_kit_device_fails():
-    with pytest.raises(NetlistError, match="no known kind"):
-        departures([CASES / "unknown_kit_device.spice"])
-
-
-def test_missing_netlist_fails():
-    with pytest.raises(NetlistError, match="no such netlist"):
-        departures([CASES / "absent.spice"])
-
-
-def test_no_netlist_fails():
-    with pytest.raises(NetlistError, match="no netlist given"):
-        departures([])
+@pytest.mark.parametrize("names, message", [
+    (["unknown_model.spice"], "unknown model"),
+    (["no_model.spice"], "no nodes and model"),
+    (["unknown_kit_device.spice"], "no known kind"),
+    (["absent.spice"], "no such netlist"),
+    ([], "no netlist given"),
+])
+def test_bad_input_fails(names, message):
+    with pytest.raises(NetlistError, match=message):
+        departures([CASES / name for name in names])
