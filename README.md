@@ -382,12 +382,12 @@ make datasheet        # a fresh sign-off, then the datasheet's curves and tables
 Netgen, KLayout, OpenROAD and the kit are there, prints the open items and then runs `make setup
 check`. The machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD, the
 SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. A whole CI run on a clean clone
-of commit ee681d3, with an empty HOME, took 8 min 26 s on 8 cores with nothing else running. It
-passed 372 unit tests and ended with the verdicts OPEN, PASS, PASS and OPEN for `sitter_bias`,
-`sitter_bias_blocks`, `sitter_bias_macro` and `sitter_bias_vbg`. The worst figures of its
-sitter_bias table were those of the release runs above, and the rows, limits and worst figures
-of its sitter_bias_vbg table were those of the run on 5b1d416 above. `make datasheet` takes about
-6 minutes more, outside CI, and `make crossings` under a minute.
+of commit 757c1a1, with an empty HOME, took 30 min 24 s on 8 cores with nothing else running,
+18.5 minutes of it in the spec rows of `sitter_bias_vbg`. It passed 381 unit tests and ended with
+the verdicts OPEN, PASS, PASS and OPEN for `sitter_bias`, `sitter_bias_blocks`,
+`sitter_bias_macro` and `sitter_bias_vbg`. The rows, limits and worst figures of its four tables
+were those of the runs on 3796857 above. `make datasheet` takes about 6 minutes more, outside CI,
+and `make crossings` about 3 minutes.
 
 `signoff` is the project's sign-off tool, and the project needs it to judge every figure. It runs
 the benches in `benches/` at each corner and over the mismatch samples, checks DRC, LVS and the
