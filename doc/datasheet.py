@@ -71,7 +71,8 @@ CHARACTERISTICS = (
                    "every output within 1%", None),
     Characteristic("Start-up time after VDD crosses 1.62 V", "startup_ramp_fast", "startup_ramp_fast",
                    "10 us ramp", None),
-    Characteristic("Start-up circuit current", "startup_current", "startup_current", "after a release or a power-up", None),
+    Characteristic("Start-up circuit current", "startup_current", "startup_current",
+                   "2 ms after a release or a 10 us power-up", None),
     Characteristic("Output current noise", "noise", "noise", "at 100 kHz, each output", None),
     Characteristic("Line regulation", "line_regulation", "line_regulation",
                    "1.62 to 1.98 V, each output", None),
@@ -81,7 +82,7 @@ CHARACTERISTICS = (
                    "sigma of 30 samples, in % of their mean", None),
     Characteristic("Supply current", "supply_current", "supply_current", "PWD low", None),
     Characteristic("Power-down supply current", "power_down_current", "power_down_current",
-                   "PWD high", None),
+                   "PWD at VDD", None),
     Characteristic("Model start-up time against the transistors'", "model_startup", "model_startup",
                    "after the PWD release", None, "model against extracted"),
 )

@@ -379,3 +379,8 @@ this project that covers the case, and from finding 22 on the run that covered i
      - The keeper's 100 thick-oxide PMOS depart from the specification's 1.8 V devices.
      - 150 ``pfet_01v8_hvt``; start-up current read 2 ms after each event.
      - ``test_device_class``, ``startup_current`` and ``keeper_start`` (release runs on commit 3796857)
+   * - 46
+     - low
+     - The datasheet allowed PWD high at 0.7 VDD, where the first PWD inverter conducts.
+     - PWD high level is VDD; the start-up current's conditions name the 10 us power-up.
+     - ``power_down_current``, with PWD at VDD (release runs on commit 3796857)

@@ -104,7 +104,7 @@ def test_rows_without_values_are_listed_as_not_measured():
     assert "model_startup" in missing
     assert "| Model start-up time against the transistors' | after the PWD release | not measured |" in text
     assert "| Output current | each output | 0.7 | 0.97 | 1.4 | uA | all five |" in text
-    assert "| Power-down supply current | PWD high | 14.2 | - | 14.2 | nA | ff_hot |" in text
+    assert "| Power-down supply current | PWD at VDD | 14.2 | - | 14.2 | nA | ff_hot |" in text
 
 
 @pytest.mark.parametrize("case, message", [

@@ -359,7 +359,7 @@ the obstructions, and build a grid of metal4 and metal5 straps over the placed m
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | metal4 trunk at the right edge (LEF: power, inout) |
 | VSS | ground | | metal4 trunk beside the VDD trunk (LEF: ground, inout) |
-| PWD | input | power-down, high turns the macro off; 1.8 V logic, no pull resistor | metal2, right edge |
+| PWD | input | power-down, high (at VDD) turns the macro off; CMOS input of the VDD domain, no pull resistor | metal2, right edge |
 | ISRC0, ISRC1 | output | 1 uA sourced from VDD, for a pin voltage up to VDD - 0.5 V | metal2, right and left edge (LEF: analog output) |
 | ISNK0, ISNK1 | output | 1 uA sunk to VSS, for a pin voltage down to 0.4 V | metal2, right and left edge (LEF: analog output) |
 | VBG | output | sitter_bias_vbg only: the bandgap voltage, 1.237 V nominal, unbuffered, for a high-impedance load (10 pF, no DC load); at VSS in power-down | not drawn yet |

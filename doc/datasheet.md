@@ -21,7 +21,7 @@ characteristics.
 - Output change per volt of VDD 14 nA/V or less at 1 kHz, 63 nA/V or less at 100 kHz
 - Outputs within 1% at most 57 us after the PWD release
 - Start-up circuit current 6.2 nA or less once settled, 2 ms after a PWD release or a 10 us power-up
-- Supply current 9.1 uA typical, 13 nA or less in power-down
+- Supply current 9.1 uA typical, 13 nA or less in power-down with PWD at VDD
 - 125.3 um by 94.1 um (11,791 um^2)
 - Real-number SystemVerilog model, characterised at each corner
 
@@ -73,13 +73,14 @@ in one of the two states.
 | Supply voltage VDD | 1.62 | 1.98 | V |
 | Temperature | -40 | 125 | C |
 | PWD low level | 0 | 0.3 VDD | V |
-| PWD high level | 0.7 VDD | VDD | V |
+| PWD high level | VDD | VDD | V |
 | Source pin voltage | 0 | VDD - 0.5 | V |
 | Sink pin voltage | 0.4 | VDD | V |
 
-The pin ranges leave margin on the simulated compliance below. The PWD levels are those of a
-plain CMOS inverter. They were not characterised separately, since every bench drives PWD from
-rail to rail.
+The pin ranges leave margin on the simulated compliance below. PWD drives a CMOS inverter of the
+VDD domain, and the power-down current holds with PWD at VDD. A high level below VDD lets the PMOS
+of that first inverter conduct, so at 0.7 VDD the power-down current misses the specification's
+20 nA limit at ff_hot.
 
 ## Electrical characteristics
 
@@ -96,13 +97,13 @@ From `signoff run signoff/sitter_bias.toml` (build/signoff/sitter_bias/spec/valu
 | Output current | each output | 0.7139 | 0.986 | 1.439 | uA | all five | extracted |
 | Start-up time after the PWD release | every output within 1% | 35.25 | 45.26 | 56.72 | us | all five | extracted |
 | Start-up time after VDD crosses 1.62 V | 10 us ramp | 32 | 41.69 | 53.07 | us | all five | extracted |
-| Start-up circuit current | after a release or a power-up | 1.529 | 3.334 | 6.201 | nA | all five | extracted |
+| Start-up circuit current | 2 ms after a release or a 10 us power-up | 1.529 | 3.334 | 6.201 | nA | all five | extracted |
 | Output current noise | at 100 kHz, each output | 0.4608 | 0.9762 | 1.25 | pA/rtHz | all five | extracted |
 | Line regulation | 1.62 to 1.98 V, each output | 0.5351 | 0.9701 | 1.634 | %/V | all five | extracted |
 | Mismatch of the two sources | sigma of 30 samples, in % of their mean | 0.8207 | 1.079 | 1.38 | % | all five | extracted |
 | Mismatch of the two sinks | sigma of 30 samples, in % of their mean | 0.9439 | 1.296 | 1.679 | % | all five | extracted |
 | Supply current | PWD low | 9.093 | 9.093 | 9.093 | uA | tt | extracted |
-| Power-down supply current | PWD high | 12.93 | - | 12.93 | nA | ff_hot | extracted |
+| Power-down supply current | PWD at VDD | 12.93 | - | 12.93 | nA | ff_hot | extracted |
 | Model start-up time against the transistors' | after the PWD release | 0.03219 | 0.1199 | 0.4075 | % | all five | model against extracted |
 <!-- end characteristics -->
 
@@ -358,12 +359,14 @@ The figures are small-signal. Ripple that reaches the start-up's thresholds is a
 simulated.
 
 **What the start-up leaves once running.** The keeper's current flows on through the threshold
-device: 1.5 to 6.2 nA over the corners, read 2 ms after a PWD release. After a power-up from 0 V
-in 10 us the keeper stack first draws its channel charge from VDD for about a millisecond, which
-adds to the start-up current while it lasts, and 2 ms after the 1.62 V crossing the block takes
-1.5 to 6.2 nA. The kick device is off, and CTRL sits at VSS. The noise
-figures above include the whole start-up block. At the release, the kick draws the channel charge
-of the output cascodes out of the pins, a spike of at most 0.29 uA against the output's own
+device: 1.5 to 6.2 nA over the corners, read 2 ms after a PWD release. After a power-up from 0 V in
+10 us the keeper stack first draws its channel charge from VDD for about a millisecond, which adds
+to the start-up current while it lasts, and 2 ms after the 1.62 V crossing the block takes 1.5 to
+6.2 nA. On a slower ramp the stack goes on charging while VDD is still rising, and its charging
+current adds to the start-up current until VDD has settled and the stack has filled. The start-up
+current was read after the 10 us power-up only. The kick device is off, and CTRL sits at VSS. The
+noise figures above include the whole start-up block. At the release, the kick draws the channel
+charge of the output cascodes out of the pins, a spike of at most 0.29 uA against the output's own
 direction (ff_hot).
 
 **What was not simulated.** Supply dips and ramps that do not start from 0 V. The fading of the
